@@ -1,0 +1,70 @@
+# ------------------------------------------------------------------------------
+# Makefile    build rules of the NITAP converter
+# ------------------------------------------------------------------------------
+
+LEAVES  := nitap_bootsw nitap_ringamp nitap_cmfb nitap_slewdone nitap_sarm \
+           nitap_ladder nitap_mdac1 nitap_mdac nitap_dff nitap_stgctl nitap_core
+NETLIST := build/netlist
+XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+PYTHON  ?= python3
+
+.PHONY: all netlists rtl test adc clean
+all: netlists rtl
+
+# ==============================================================================
+# Leaf netlists
+# ==============================================================================
+
+netlists: $(LEAVES:%=$(NETLIST)/%.spice)
+
+$(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p $(NETLIST) $(HOME)/.xschem
+	$(XSCHEM) -o $(NETLIST) $<
+	@grep -q '^\*\*\.subckt $*' $@ || { echo "$@: no subcircuit header"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
+
+# ==============================================================================
+# Control logic, Icarus models for d_cosim
+# ==============================================================================
+
+# ctrl_fast is the same RTL with a 4-cycle warm-up, for decks that start
+# every CM_DC near its converged value.
+rtl: build/ctrl.vvp build/ctrl_fast.vvp build/ctrl_tb.vvp build/ctrl_reset.vvp
+
+build/ctrl.vvp: rtl/nitap_ctrl.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+build/ctrl_fast.vvp: rtl/nitap_ctrl.sv
+	@mkdir -p build
+	iverilog -g2012 -Pnitap_ctrl.WARMUP_CYCLES=4 -Pnitap_ctrl.COARSE_CYCLES=0 -o $@ $<
+
+# ==============================================================================
+# Tests of the project's own scripts
+# ==============================================================================
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# ==============================================================================
+# Main job: typical whole-converter bench
+# ==============================================================================
+
+adc: all
+	signoff sim signoff/nitap.toml adc_fs4 --corner tt
+	cp build/signoff/nitap.sim.adc_fs4/spec/adc_fs4/tt/spectrum.png build/adc_fs4_spectrum.png
+	@echo "spectrum plot: build/adc_fs4_spectrum.png"
+
+# ==============================================================================
+# Logic benches
+# ==============================================================================
+
+build/ctrl_tb.vvp: tb/nitap_ctrl_tb.sv rtl/nitap_ctrl.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+build/ctrl_reset.vvp: tb/nitap_ctrl_reset_tb.sv rtl/nitap_ctrl.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^

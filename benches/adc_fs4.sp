@@ -1,0 +1,86 @@
+NITAP adc_fs4: 64-sample coherent sine at -1 dBFS near fs/4, typical
+* ------------------------------------------------------------------------------
+* adc_fs4.sp    whole converter, coherent sine near fs/4
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/nitap_stage1.spice
+.include $ROOT/spice/nitap_stage.spice
+.include $ROOT/spice/nitap_flash.spice
+.include $ROOT/spice/nitap_adc.spice
+.include $ROOT/benches/adc_common.inc
+
+* ==============================================================================
+* Stimulus
+* ==============================================================================
+
+* 15 cycles in 64 samples at 20 MS/s (fin = 4.6875 MHz), -1 dBFS of the
+* 0.8 V differential full scale.
+.param ampdiff   = 0.3565
+.param noise_rms = 0.1m
+vinp inp_s 0 dc 0.6 sin(0.6 {ampdiff/2} 4.6875e6 0 0 0)
+vinn inn_s 0 dc 0.6 sin(0.6 {-ampdiff/2} 4.6875e6 0 0 0)
+
+* EN is low over the first CLK edge, which resets the control block.
+ven en 0 pwl(0 0 80n 0 80.1n {vddd})
+
+* Fast-warm-up build of the control RTL. Every CM_DC starts near its
+* converged value, so four warm-up conversions are enough here.
+.model nitap_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl_fast.vvp"] delay=5p
+.ic v(xadc.xs1.VTOP)=0.6 v(xadc.xs2.xcore.VTOP)=0.6 v(xadc.xs3.xcore.VTOP)=0.6
++   v(xadc.xs1.xcmfb.xc3.1)=0.6 v(xadc.xs2.xcore.xcmfb.xc3.1)=0.6 v(xadc.xs3.xcore.xcmfb.xc3.1)=0.6
++   v(xadc.xs4.xcore.xcmfb.xc3.1)=0.6 v(xadc.xs5.xcore.xcmfb.xc3.1)=0.6 v(xadc.xs6.xcore.xcmfb.xc3.1)=0.6
++   v(xadc.xs4.xcore.VTOP)=0.6 v(xadc.xs5.xcore.VTOP)=0.6 v(xadc.xs6.xcore.VTOP)=0.6
+
+.save v(code) v(dvalid) v(late) v(idle6) v(clk) i(vdda) i(vrefp) i(vrefn) i(vcm)
++     i(vdzp) i(vdzn)
+
+* ==============================================================================
+* Run and record
+* ==============================================================================
+
+.control
+set num_threads=1
+tran 0.1n 3.96u uic
+rusage all
+
+* one record line a conversion, read mid-period
+echo "# time_ns code dvalid late" > codes.txt
+let k = 0
+let lates = 0
+let tracks = 0
+while k < 78
+  let tk = 85e-9 + k*50e-9
+  meas tran c find v(code) at=$&tk
+  meas tran dv find v(dvalid) at=$&tk
+  meas tran lt find v(late) at=$&tk
+  let tns = tk*1e9
+  let cv = round(c)
+  let dvv = dv gt 0.6
+  let ltv = lt gt 0.6
+  let lates = lates + ltv
+  let te = tk + 20e-9
+  meas tran i6 find v(idle6) at=$&te
+  let tracks = tracks + (i6 gt 0.6)
+  echo "$&tns $&cv $&dvv $&ltv" >> codes.txt
+  let k = k + 1
+end
+
+* power over the 64 recorded conversions
+meas tran ivdd  avg i(vdda)  from=0.7u to=3.9u
+meas tran irefp avg i(vrefp) from=0.7u to=3.9u
+meas tran irefn avg i(vrefn) from=0.7u to=3.9u
+meas tran icm   avg i(vcm)   from=0.7u to=3.9u
+meas tran idzp  avg i(vdzp)  from=0.7u to=3.9u
+meas tran idzn  avg i(vdzn)  from=0.7u to=3.9u
+meas tran vsup  avg v(vdd)   from=0.7u to=3.9u
+let p_mw = -1e3*(vsup*ivdd + 0.8*irefp + 0.4*irefn + 0.6*icm + (vsup/2)*(idzp + idzn))
+echo "p_mw = $&p_mw"
+
+* stage 6 idle 5 ns before every sampling edge, and no flush
+let late_events = lates
+let stage6_idle = tracks
+echo "late_events = $&late_events"
+echo "stage6_idle = $&stage6_idle"
+.endc
+
+.end

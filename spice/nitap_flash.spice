@@ -1,0 +1,26 @@
+* ------------------------------------------------------------------------------
+* nitap_flash.spice    2-bit backend flash and end-of-chain flag
+* ------------------------------------------------------------------------------
+
+.subckt nitap_flash IP IN CMPCK ACKO SAMPLED1 EOC FT0 FT1 FT2
++ T70 T60 T50 VDD VSS
+
+* ==============================================================================
+* Thermometer comparators
+* ==============================================================================
+
+xcmp0 IP IN T50 T70 CMPCK FT0 FT0B VAL0 VDD VSS nitap_sarm
+xcmp1 IP IN T60 T60 CMPCK FT1 FT1B VAL1 VDD VSS nitap_sarm
+xcmp2 IP IN T70 T50 CMPCK FT2 FT2B VAL2 VDD VSS nitap_sarm
+
+* ==============================================================================
+* Acknowledge and end of chain
+* ==============================================================================
+
+* Stage 6 is acknowledged once all three latches have resolved. The same
+* event sets the end-of-chain flag, which stage 1's next sample clears.
+xack  ACKO VAL0 VAL1 VAL2 VDD VSS sg13g2_and3_1
+xeoc  EOC  SAMPLED1 EOCB  VDD VSS sg13g2_nor2_1
+xeocb EOCB ACKO EOC       VDD VSS sg13g2_nor2_1
+
+.ends nitap_flash

@@ -1,0 +1,34 @@
+* ------------------------------------------------------------------------------
+* nitap_stage.spice    pipeline stages 2 to 6
+* ------------------------------------------------------------------------------
+
+.subckt nitap_stage IP IN OP ON REQI ACKO ACKI CMPCK SD REQ
++ T65 T55 VCM VREFP VREFN VDZP VDZN DMODE RST COARSE
++ QH QL QTO QSD IDLE VDD VSS
+
+* ==============================================================================
+* Drawn core
+* ==============================================================================
+
+xcore IP IN OP ON VCM VREFP VREFN VDZP VDZN DMODE TT TTB TI TIB AMP AMPB
++     SHI SHIB SMID SMIDB SLO SLOB COARSE SD REQ TO SDF VDD VSS nitap_core
+
+* ==============================================================================
+* Sub-ADC
+* ==============================================================================
+
+* Early quantization: CMPCK is the previous stage's slew-done, so the
+* decision is made while that stage still settles.
+xcmph IP IN T65 T55 CMPCK DH DHB VALH VDD VSS nitap_sarm
+xcmpl IP IN T55 T65 CMPCK DL DLB VALL VDD VSS nitap_sarm
+
+* ==============================================================================
+* Control
+* ==============================================================================
+
+* READY is tied high because the decision always precedes the request.
+xctl  REQI ACKI VDD RST DH DHB DL DLB TO SD REQ ACKO TT TTB TI TIB
++     AMP AMPB SHI SHIB SMID SMIDB SLO SLOB IDLE QH QL QTO QSD VDD VSS
++     nitap_stgctl
+
+.ends nitap_stage
