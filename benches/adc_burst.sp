@@ -15,7 +15,9 @@ NITAP adc_burst: wake from railed bias, then a 32-sample coherent sine
 
 * 7 cycles in 32 samples at 20 MS/s (fin = 4.375 MHz), -1 dBFS.
 .param ampdiff   = 0.3565
-.param noise_rms = 0.1m
+* Input noise a side, from stage1_noise at tt (sampled kT/C plus an equal
+* ring-amplifier share). It is an estimate: transient runs are noiseless.
+.param noise_rms = 0.188m
 vinp inp_s 0 dc 0.6 sin(0.6 {ampdiff/2} 4.375e6 0 0 0)
 vinn inn_s 0 dc 0.6 sin(0.6 {-ampdiff/2} 4.375e6 0 0 0)
 
@@ -26,8 +28,13 @@ ven en 0 pwl(0 0 80n 0 80.1n {vddd})
 
 * Railed start: every CM_DC at ground and every ring-amplifier output at
 * VDD, the case in which every stage times out until its CMFB has moved.
+* cap_cmim holds its charge behind a series resistor, so the PDK model's
+* inner node of the CM_DC capacitor (xc3.1) is set too. DVALID is due at
+* the 1360 ns edge and the 32nd valid code is read at 2935 ns.
 .ic v(xadc.xs1.VTOP)=0 v(xadc.xs2.xcore.VTOP)=0 v(xadc.xs3.xcore.VTOP)=0
 +   v(xadc.xs4.xcore.VTOP)=0 v(xadc.xs5.xcore.VTOP)=0 v(xadc.xs6.xcore.VTOP)=0
++   v(xadc.xs1.xcmfb.xc3.1)=0 v(xadc.xs2.xcore.xcmfb.xc3.1)=0 v(xadc.xs3.xcore.xcmfb.xc3.1)=0
++   v(xadc.xs4.xcore.xcmfb.xc3.1)=0 v(xadc.xs5.xcore.xcmfb.xc3.1)=0 v(xadc.xs6.xcore.xcmfb.xc3.1)=0
 +   v(xadc.O1P)={vdd} v(xadc.O1N)={vdd} v(xadc.O2P)={vdd} v(xadc.O2N)={vdd}
 +   v(xadc.O3P)={vdd} v(xadc.O3N)={vdd} v(xadc.O4P)={vdd} v(xadc.O4N)={vdd}
 +   v(xadc.O5P)={vdd} v(xadc.O5N)={vdd} v(xadc.O6P)={vdd} v(xadc.O6N)={vdd}
@@ -43,7 +50,7 @@ btof tofany 0 v = (v(tof0)>0.6) + (v(tof1)>0.6) + (v(tof2)>0.6)
 
 .control
 set num_threads=1
-tran 0.1n 3.61u uic
+tran 0.5n 2.95u uic
 rusage all
 
 * every control input but EN, for the capture-edge margin
@@ -64,7 +71,7 @@ let lates = 0
 let lates_wake = 0
 let stage6_settled = -1
 let tracks = 0
-while k < 71
+while k < 58
   let tk = 85e-9 + k*50e-9
   meas tran c find v(code) at=$&tk
   meas tran dv find v(dvalid) at=$&tk

@@ -2,6 +2,9 @@
 * adc_common.inc    converter test fixture shared by the whole-converter decks
 * ------------------------------------------------------------------------------
 
+* KLU takes about a tenth off a conversion's CPU time.
+.option klu
+
 * ==============================================================================
 * Supplies, references and bias
 * ==============================================================================
@@ -14,8 +17,8 @@ vddd   vddd   0 {vddd}
 vrefp  refp_s 0 0.8
 vrefn  refn_s 0 0.4
 vcm    cm_s   0 0.6
-vdzp   dzp_s  0 {vdd/2 - 0.045}
-vdzn   dzn_s  0 {vdd/2 + 0.045}
+vdzp   dzp_s  0 {vdd/2 - max(0.01, 0.01 + 0.4*(1.2 - vdd))}
+vdzn   dzn_s  0 {vdd/2 + max(0.01, 0.01 + 0.4*(1.2 - vdd))}
 rrefp  refp_s refp 20
 rrefn  refn_s refn 20
 rcm    cm_s   cm   20

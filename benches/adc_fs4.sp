@@ -14,22 +14,31 @@ NITAP adc_fs4: 64-sample coherent sine at -1 dBFS near fs/4, typical
 * ==============================================================================
 
 * 15 cycles in 64 samples at 20 MS/s (fin = 4.6875 MHz), -1 dBFS of the
-* 0.8 V differential full scale.
+* 0.8 V differential full scale. scripts/adc_segments.py runs this deck as
+* four segments side by side and sets segment_shift, which advances the sine
+* by 16 samples a segment, so the four records join into one.
 .param ampdiff   = 0.3565
-.param noise_rms = 0.1m
-vinp inp_s 0 dc 0.6 sin(0.6 {ampdiff/2} 4.6875e6 0 0 0)
-vinn inn_s 0 dc 0.6 sin(0.6 {-ampdiff/2} 4.6875e6 0 0 0)
+.param segment_shift = 0
+* Input noise a side, from stage1_noise at tt (sampled kT/C plus an equal
+* ring-amplifier share). It is an estimate: transient runs are noiseless.
+.param noise_rms = 0.188m
+vinp inp_s 0 dc 0.6 sin(0.6 {ampdiff/2} 4.6875e6 0 0 {360*4.6875e6*segment_shift})
+vinn inn_s 0 dc 0.6 sin(0.6 {-ampdiff/2} 4.6875e6 0 0 {360*4.6875e6*segment_shift})
 
 * EN is low over the first CLK edge, which resets the control block.
 ven en 0 pwl(0 0 80n 0 80.1n {vddd})
 
 * Fast-warm-up build of the control RTL. Every CM_DC starts near its
-* converged value, so four warm-up conversions are enough here.
+* converged value, so four warm-up conversions are enough here. Stage 1
+* first samples at 310 ns and the 410 ns sample is the first valid code.
 .model nitap_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl_fast.vvp"] delay=5p
-.ic v(xadc.xs1.VTOP)=0.6 v(xadc.xs2.xcore.VTOP)=0.6 v(xadc.xs3.xcore.VTOP)=0.6
-+   v(xadc.xs1.xcmfb.xc3.1)=0.6 v(xadc.xs2.xcore.xcmfb.xc3.1)=0.6 v(xadc.xs3.xcore.xcmfb.xc3.1)=0.6
-+   v(xadc.xs4.xcore.xcmfb.xc3.1)=0.6 v(xadc.xs5.xcore.xcmfb.xc3.1)=0.6 v(xadc.xs6.xcore.xcmfb.xc3.1)=0.6
-+   v(xadc.xs4.xcore.VTOP)=0.6 v(xadc.xs5.xcore.VTOP)=0.6 v(xadc.xs6.xcore.VTOP)=0.6
+* Converged CM_DC follows the first inverter's trip point, about 0.51,
+* 0.554 and 0.606 V at 1.08, 1.2 and 1.32 V.
+.param cmdc0 = {0.558 + 0.4*(vdd - 1.2)}
+.ic v(xadc.xs1.VTOP)={cmdc0} v(xadc.xs2.xcore.VTOP)={cmdc0} v(xadc.xs3.xcore.VTOP)={cmdc0}
++   v(xadc.xs1.xcmfb.xc3.1)={cmdc0} v(xadc.xs2.xcore.xcmfb.xc3.1)={cmdc0} v(xadc.xs3.xcore.xcmfb.xc3.1)={cmdc0}
++   v(xadc.xs4.xcore.xcmfb.xc3.1)={cmdc0} v(xadc.xs5.xcore.xcmfb.xc3.1)={cmdc0} v(xadc.xs6.xcore.xcmfb.xc3.1)={cmdc0}
++   v(xadc.xs4.xcore.VTOP)={cmdc0} v(xadc.xs5.xcore.VTOP)={cmdc0} v(xadc.xs6.xcore.VTOP)={cmdc0}
 
 .save v(code) v(dvalid) v(late) v(idle6) v(clk) i(vdda) i(vrefp) i(vrefn) i(vcm)
 +     i(vdzp) i(vdzn)
@@ -40,7 +49,7 @@ ven en 0 pwl(0 0 80n 0 80.1n {vddd})
 
 .control
 set num_threads=1
-tran 0.1n 3.96u uic
+tran 0.5n 1.36u uic
 rusage all
 
 * one record line a conversion, read mid-period
@@ -48,7 +57,7 @@ echo "# time_ns code dvalid late" > codes.txt
 let k = 0
 let lates = 0
 let tracks = 0
-while k < 78
+while k < 26
   let tk = 85e-9 + k*50e-9
   meas tran c find v(code) at=$&tk
   meas tran dv find v(dvalid) at=$&tk
@@ -65,14 +74,14 @@ while k < 78
   let k = k + 1
 end
 
-* power over the 64 recorded conversions
-meas tran ivdd  avg i(vdda)  from=0.7u to=3.9u
-meas tran irefp avg i(vrefp) from=0.7u to=3.9u
-meas tran irefn avg i(vrefn) from=0.7u to=3.9u
-meas tran icm   avg i(vcm)   from=0.7u to=3.9u
-meas tran idzp  avg i(vdzp)  from=0.7u to=3.9u
-meas tran idzn  avg i(vdzn)  from=0.7u to=3.9u
-meas tran vsup  avg v(vdd)   from=0.7u to=3.9u
+* power over the 16 recorded conversions
+meas tran ivdd  avg i(vdda)  from=0.41u to=1.21u
+meas tran irefp avg i(vrefp) from=0.41u to=1.21u
+meas tran irefn avg i(vrefn) from=0.41u to=1.21u
+meas tran icm   avg i(vcm)   from=0.41u to=1.21u
+meas tran idzp  avg i(vdzp)  from=0.41u to=1.21u
+meas tran idzn  avg i(vdzn)  from=0.41u to=1.21u
+meas tran vsup  avg v(vdd)   from=0.41u to=1.21u
 let p_mw = -1e3*(vsup*ivdd + 0.8*irefp + 0.4*irefn + 0.6*icm + (vsup/2)*(idzp + idzn))
 echo "p_mw = $&p_mw"
 

@@ -10,30 +10,35 @@ NITAP adc_pilot: CPU cost of four conversions
 .include $ROOT/benches/adc_common.inc
 
 .param ampdiff   = 0.3565
-.param noise_rms = 0.1m
+* Input noise a side, from stage1_noise at tt (sampled kT/C plus an equal
+* ring-amplifier share). It is an estimate: transient runs are noiseless.
+.param noise_rms = 0.188m
 vinp inp_s 0 dc 0.6 sin(0.6 {ampdiff/2} 4.6875e6 0 0 0)
 vinn inn_s 0 dc 0.6 sin(0.6 {-ampdiff/2} 4.6875e6 0 0 0)
 ven en 0 pwl(0 0 80n 0 80.1n {vddd})
 
 .model nitap_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl_fast.vvp"] delay=5p
-.ic v(xadc.xs1.VTOP)=0.6 v(xadc.xs2.xcore.VTOP)=0.6 v(xadc.xs3.xcore.VTOP)=0.6
-+   v(xadc.xs4.xcore.VTOP)=0.6 v(xadc.xs5.xcore.VTOP)=0.6 v(xadc.xs6.xcore.VTOP)=0.6
-+   v(xadc.xs1.xcmfb.xc3.1)=0.6 v(xadc.xs2.xcore.xcmfb.xc3.1)=0.6 v(xadc.xs3.xcore.xcmfb.xc3.1)=0.6
-+   v(xadc.xs4.xcore.xcmfb.xc3.1)=0.6 v(xadc.xs5.xcore.xcmfb.xc3.1)=0.6 v(xadc.xs6.xcore.xcmfb.xc3.1)=0.6
+* Converged CM_DC follows the first inverter's trip point, about 0.51,
+* 0.554 and 0.606 V at 1.08, 1.2 and 1.32 V.
+.param cmdc0 = {0.558 + 0.4*(vdd - 1.2)}
+.ic v(xadc.xs1.VTOP)={cmdc0} v(xadc.xs2.xcore.VTOP)={cmdc0} v(xadc.xs3.xcore.VTOP)={cmdc0}
++   v(xadc.xs4.xcore.VTOP)={cmdc0} v(xadc.xs5.xcore.VTOP)={cmdc0} v(xadc.xs6.xcore.VTOP)={cmdc0}
++   v(xadc.xs1.xcmfb.xc3.1)={cmdc0} v(xadc.xs2.xcore.xcmfb.xc3.1)={cmdc0} v(xadc.xs3.xcore.xcmfb.xc3.1)={cmdc0}
++   v(xadc.xs4.xcore.xcmfb.xc3.1)={cmdc0} v(xadc.xs5.xcore.xcmfb.xc3.1)={cmdc0} v(xadc.xs6.xcore.xcmfb.xc3.1)={cmdc0}
 
 .save v(code) v(dvalid) v(late) v(rst) v(idle6) v(xadc.R1) v(xadc.R6) v(xadc.K7)
 +     v(xadc.O1P) v(xadc.O1N) v(xadc.S1) v(xadc.S6) v(xadc.xs1.AMP) v(xadc.xs6.AMP)
 
-* Stage 1 first samples at the CLK fall of 310 ns, so the run stops just
-* before it and again after four conversions. The difference of the two
+* Stage 1 first samples at the CLK fall of 310 ns. The deck runs the same
+* transient twice, to 310 ns and to 510 ns, so the difference of the two
 * resource reports is the cost of four conversions.
 .control
 set num_threads=1
-stop when time = 300n
-tran 0.1n 505n uic
-rusage time totiter traniter trantime
-resume
-rusage time totiter traniter trantime
+tran 0.5n 310n uic
+rusage time totiter traniter tranpoints
+reset
+tran 0.5n 510n uic
+rusage time totiter traniter tranpoints
 meas tran r1_up when v(xadc.R1)=0.6 rise=last
 meas tran k7_up when v(xadc.K7)=0.6 rise=last
 meas tran rst_fall when v(rst)=0.6 fall=1

@@ -14,8 +14,8 @@ vdda  vdd    0 {vdd}
 vrefp refp_s 0 0.8
 vrefn refn_s 0 0.4
 vcm   cm_s   0 0.6
-vdzp  dzp_s  0 {vdd/2 - 0.045}
-vdzn  dzn_s  0 {vdd/2 + 0.045}
+vdzp  dzp_s  0 {vdd/2 - max(0.01, 0.01 + 0.4*(1.2 - vdd))}
+vdzn  dzn_s  0 {vdd/2 + max(0.01, 0.01 + 0.4*(1.2 - vdd))}
 rrefp refp_s refp 20
 rrefn refn_s refn 20
 rcm   cm_s   cm   20
@@ -70,11 +70,14 @@ xs2c opc onc o2pc o2nc reqc ackc low sdc sd2c req2c t65 t55 cm refp refn dzp dzn
 
 * CM_DC starts near its converged value. cap_cmim holds its charge behind a
 * series resistor, so the PDK model's inner node (xc3.1) needs the same value.
-.ic v(xs1a.VTOP)=0.6 v(xs1b.VTOP)=0.6 v(xs1c.VTOP)=0.6
-+   v(xs1a.xcmfb.xc3.1)=0.6 v(xs1b.xcmfb.xc3.1)=0.6 v(xs1c.xcmfb.xc3.1)=0.6
+* Converged CM_DC follows the first inverter's trip point, about 0.51,
+* 0.554 and 0.606 V at 1.08, 1.2 and 1.32 V.
+.param cmdc0 = {0.558 + 0.4*(vdd - 1.2)}
+.ic v(xs1a.VTOP)={cmdc0} v(xs1b.VTOP)={cmdc0} v(xs1c.VTOP)={cmdc0}
++   v(xs1a.xcmfb.xc3.1)={cmdc0} v(xs1b.xcmfb.xc3.1)={cmdc0} v(xs1c.xcmfb.xc3.1)={cmdc0}
 .save v(opa) v(ona) v(opb) v(onb) v(opc) v(onc) v(sda) v(sdb) v(sdc)
 +     v(reqa) v(reqb) v(reqc) v(xs1a.AMP) v(xs1b.AMP) v(xs1c.AMP)
-+     v(xs1a.TO) v(xs1b.TO) v(xs1c.TO)
++     v(xs1a.TO) v(xs1b.TO) v(xs1c.TO) v(xs1a.TT) v(xs1a.CMPCK)
 
 * ==============================================================================
 * Figures
@@ -89,6 +92,7 @@ set num_threads=1
 tran 0.1n 100n uic
 let settle_mv = 0
 let ring_mv = 0
+let early_q_mv = 0
 let slew_ns = 0
 let timeouts = 0
 let ampa = v(xs1a.AMP)
@@ -109,12 +113,17 @@ foreach copy a b c
   meas tran vfin find vd at=$&tfinal
   meas tran vmax max vd from=$&tring to=$&tfinal
   meas tran vmin min vd from=$&tring to=$&tfinal
+  meas tran vsd find vd at=$&tsd
   let err = 1e3*abs(vreq - vfin)
+  let early = 1e3*abs(vsd - vfin)
   let ring = 1e3*(vmax - vmin)
   let slew = 1e9*(tsd - tamp)
   echo "copy $copy: residue $&vfin V, slew $&slew ns, error $&err mV, ring $&ring mV"
   if err gt settle_mv
     let settle_mv = err
+  end
+  if early gt early_q_mv
+    let early_q_mv = early
   end
   if ring gt ring_mv
     let ring_mv = ring
@@ -124,6 +133,18 @@ foreach copy a b c
   end
   let timeouts = timeouts + (tto gt 0.6)
 end
+* early quantization: the residue error when the next stage's comparators
+* are clocked (slew-done), against the 30 mV budget
+echo "early_q_mv = $&early_q_mv"
+
+* aperture: the stage-1 comparators are clocked by their own edge, not by
+* the top-plate switch, and at Nyquist the input moves 25 mV/ns
+meas tran ttfall when v(xs1a.TT)=0.6 fall=last
+meas tran ckrise when v(xs1a.CMPCK)=0.6 rise=last
+let aperture_ps = 1e12*abs(ckrise - ttfall)
+let aperture_mv = 25*abs(ckrise - ttfall)*1e9
+echo "aperture_ps = $&aperture_ps"
+echo "aperture_mv = $&aperture_mv"
 echo "settle_mv = $&settle_mv"
 echo "ring_mv = $&ring_mv"
 echo "slew_ns = $&slew_ns"

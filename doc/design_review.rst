@@ -37,7 +37,8 @@ row says otherwise.
      - Tracking timeout at about twice the slowest slew, t_d2 skipped after a
        timeout, LATE ignored during warm-up, every CMFB updated each cycle.
      - adc_burst from railed outputs and CM_DC prints late_wake and
-       stage6_settled_cycle. The logic-bench case is pending.
+       stage6_settled_cycle. ctrl_tb times out every stage during warm-up
+       and expects no flush (failures = 0 in Icarus).
    * - DR-3
      - serious
      - Stage 6's request had no acknowledge, so the pipeline stalled.
@@ -64,7 +65,8 @@ row says otherwise.
      - LATE read the stages' own flags, which still show the previous sample.
      - One end-of-chain flag, set by the flash and cleared by stage 1's
        sample request.
-     - Pending: the chain-delay sweep of the logic bench.
+     - ctrl_tb sweeps the chain delay from 35 to 65 ns in 0.25 ns steps and
+       finds every code correct or flagged (failures = 0 in Icarus).
    * - DR-7
      - serious
      - The stability row measured the fine-settling interval itself.
@@ -85,3 +87,49 @@ row says otherwise.
      - A 4-conversion pilot first, adc_fs4 from converged CM_DC with four
        warm-up conversions, `minutes` on every whole-converter deck.
      - The pilot's figures are in the README's benchmark table.
+
+2. Second review of the plan
+============================
+
+A second reading of the plan and the specification gave the four cases
+below. Each was checked against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Status and fix
+     - Covering test or run
+   * - R2-1
+     - Nothing measured the residue error at the moment the next stage's
+       comparators are clocked, or the stage-1 aperture, so redundancy hid
+       both in the transistor runs.
+     - Fixed. ringamp_step prints early_q_mv (residue error at slew-done)
+       and aperture_mv (skew between the top-plate switch and the stage-1
+       comparator clock at 25 mV/ns), held by the project's own rows at 30
+       and 20 mV at every corner. The model that must carry both is not
+       built yet.
+     - ringamp_step, rows early_quantization and aperture_stage1.
+   * - R2-2
+     - A dead slew-done detector would pass the only extracted row, because
+       the timeout ends amplification in time for the settling limit.
+     - Not built yet. The rule is written into the pending entry of the
+       drawn core: its bench must fail when slew-done came from the timeout
+       or when amplify-to-request exceeds the stage budget.
+     - None yet (core-layout on the pending list).
+   * - R2-3
+     - Flip-around stages double common-mode error, so neighbouring stages
+       that start on opposite rails fight each other's CMFB, which a start
+       with every node on one rail never shows.
+     - Still open. adc_burst starts every stage from CM_DC at ground only.
+     - None yet (case-cmfb-alternating on the pending list).
+   * - R2-4
+     - CLK must keep running in power-down for EN to be seen, and it drove
+       stage 1's sampling path directly, so switched gate charge could
+       exceed the 2 uA limit.
+     - Fixed. CLK meets AEN at its first gate in stage 1, the input
+       switches are held open in power-down, and adc_pd keeps CLK running
+       at 20 MHz and averages the current over ten whole periods.
+     - adc_pd at every corner.

@@ -10,8 +10,10 @@
 * Drawn core
 * ==============================================================================
 
+* The CMFB senses on ACKI, once the next stage holds the residue, because
+* its comparator kicks the outputs.
 xcore IP IN OP ON VCM VREFP VREFN VDZP VDZN DMODE TT TTB TI TIB AMP AMPB
-+     SHI SHIB SMID SMIDB SLO SLOB COARSE SD REQ TO SDF VDD VSS nitap_core
++     SHI SHIB SMID SMIDB SLO SLOB COARSE ACKI SD REQ TO SDF VDD VSS nitap_core
 
 * ==============================================================================
 * Sub-ADC

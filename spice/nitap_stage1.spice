@@ -38,7 +38,9 @@ xmdac  IP IN XP XN OP ON VTOP VCM VREFP VREFN TT TTB TI TIB AMP AMPB
 
 xampp  XP OP A B AMP AMPB VDZP VDZN VCM VDD VSS nitap_ringamp
 xampn  XN ON C D AMP AMPB VDZP VDZN VCM VDD VSS nitap_ringamp
-xcmfb  OP ON VCM VTOP AMP AMPB REQ COARSE VDD VSS nitap_cmfb
+* The CMFB senses on ACKI, once stage 2 holds the residue, because its
+* comparator kicks the outputs.
+xcmfb  OP ON VCM VTOP AMP AMPB ACKI COARSE VDD VSS nitap_cmfb
 xdone  A B C D AMP DMODE SD REQ TO SDF VDD VSS nitap_slewdone
 
 * ==============================================================================

@@ -10,7 +10,8 @@ E {}
 T {nitap_core    MDAC, ring amplifiers, CMFB and slew-done of stages 2 to 6} 0 -700 0 0 0.4 0.4 {}
 T {One ring amplifier a side. A/B come from the P side and C/D from the N side, so the detector sees AB'CD' only
 once both amplifiers sit in their dead zones.} 0 -650 0 0 0.2 0.2 {}
-T {The CMFB senses at REQ, the end of fine settling, and its CM_DC node (VTOP) is the top-plate reset level.} 0 -600 0 0 0.2 0.2 {}
+T {The CMFB senses on SNS, the next stage's acknowledge. Its comparator kicks OP and ON by several mV, so it decides
+only once the residue has been taken. Its CM_DC node (VTOP) is the top-plate reset level.} 0 -600 0 0 0.2 0.2 {}
 T {Wire loads (estimates until drawn): 3 fF on each top plate, 10 fF on each output (run to the next stage),
 2 fF on each of A, B, C and D, 2 fF on VTOP.} 0 -570 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 0 -900 0 0 {name=p1 lab=IP}
@@ -36,6 +37,7 @@ C {devices/ipin.sym} 450 -840 0 0 {name=p20 lab=SMIDB}
 C {devices/ipin.sym} 450 -820 0 0 {name=p21 lab=SLO}
 C {devices/ipin.sym} 450 -800 0 0 {name=p22 lab=SLOB}
 C {devices/ipin.sym} 450 -780 0 0 {name=p23 lab=COARSE}
+C {devices/ipin.sym} 450 -760 0 0 {name=p30 lab=SNS}
 C {devices/opin.sym} 600 -900 0 0 {name=p24 lab=SD}
 C {devices/opin.sym} 600 -880 0 0 {name=p25 lab=REQ}
 C {devices/opin.sym} 600 -860 0 0 {name=p26 lab=TO}
@@ -102,7 +104,7 @@ C {devices/lab_pin.sym} 1060 -80 0 0 {name=lc3 lab=VCM}
 C {devices/lab_pin.sym} 1340 -120 0 1 {name=lc4 lab=VTOP}
 C {devices/lab_pin.sym} 1060 -40 0 0 {name=lc5 lab=AMP}
 C {devices/lab_pin.sym} 1060 -20 0 0 {name=lc6 lab=AMPB}
-C {devices/lab_pin.sym} 1060 0 0 0 {name=lc7 lab=REQ}
+C {devices/lab_pin.sym} 1060 0 0 0 {name=lc7 lab=SNS}
 C {devices/lab_pin.sym} 1060 20 0 0 {name=lc8 lab=COARSE}
 C {devices/lab_pin.sym} 1060 100 0 0 {name=lc9 lab=VDD}
 C {devices/lab_pin.sym} 1060 120 0 0 {name=lc10 lab=VSS}

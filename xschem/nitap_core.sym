@@ -30,6 +30,7 @@ B 5 -122.5 77.5 -117.5 82.5 {name=SMIDB dir=in}
 B 5 -122.5 97.5 -117.5 102.5 {name=SLO dir=in}
 B 5 -122.5 117.5 -117.5 122.5 {name=SLOB dir=in}
 B 5 -122.5 157.5 -117.5 162.5 {name=COARSE dir=in}
+B 5 -122.5 177.5 -117.5 182.5 {name=SNS dir=in}
 B 5 117.5 -242.5 122.5 -237.5 {name=SD dir=out}
 B 5 117.5 -222.5 122.5 -217.5 {name=REQ dir=out}
 B 5 117.5 -202.5 122.5 -197.5 {name=TO dir=out}

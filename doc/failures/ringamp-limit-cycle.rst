@@ -21,5 +21,6 @@ Fix
 
 The output stage was cut to 1u/0.5u and the second-stage inverters were
 doubled to 2u/1u. The first stage uses L = 0.2u for gain. With the dead-zone
-offset of 10 mV a side the harness settles at tt and ff_hot with less than
-0.1 mV of ring over the last 2 ns.
+offset of 10 mV a side the harness settles at tt and ff_hot, and a
+full-scale residue moves 0.14 mV (tt) and 0.54 mV (ff_hot) peak to peak over
+the last 2 ns of a 24 ns amplification.
