@@ -8,7 +8,7 @@ NETLIST := build/netlist
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 PYTHON  ?= python3
 
-.PHONY: all netlists rtl test adc clean
+.PHONY: all deps netlists rtl test adc clean
 all: netlists rtl
 
 # ==============================================================================
@@ -45,14 +45,17 @@ build/ctrl_fast.vvp: rtl/nitap_ctrl.sv
 # Tests of the project's own scripts
 # ==============================================================================
 
-test: all
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+test: all deps
 	$(PYTHON) -m pytest -q tests
 
 # ==============================================================================
 # Main job: typical whole-converter bench
 # ==============================================================================
 
-adc: all
+adc: all deps
 	signoff sim signoff/nitap.toml adc_fs4 --corner tt
 	cp build/signoff/nitap.sim.adc_fs4/spec/adc_fs4/tt/spectrum.png build/adc_fs4_spectrum.png
 	@echo "spectrum plot: build/adc_fs4_spectrum.png"

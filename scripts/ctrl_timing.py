@@ -29,18 +29,9 @@ def read_vcd(text):
     for token in tokens:
         if in_header:
             if token == "$timescale":
-                words = []
-                for word in tokens:
-                    if word == "$end":
-                        break
-                    words.append(word)
-                scale = _scale("".join(words))
+                scale = _scale("".join(_until_end(tokens)))
             elif token == "$var":
-                words = []
-                for word in tokens:
-                    if word == "$end":
-                        break
-                    words.append(word)
+                words = _until_end(tokens)
                 if len(words) < 4 or words[1] != "1":
                     raise VcdError(f"unsupported variable declaration: {' '.join(words)}")
                 codes[words[2]] = words[3]
@@ -65,6 +56,15 @@ def read_vcd(text):
     if scale is None:
         raise VcdError("no $timescale in the record")
     return changes
+
+
+def _until_end(tokens):
+    words = []
+    for word in tokens:
+        if word == "$end":
+            return words
+        words.append(word)
+    raise VcdError("a declaration has no $end: the record is truncated")
 
 
 def _scale(text):

@@ -8,8 +8,9 @@ V {}
 S {}
 E {}
 T {nitap_dff    true single-phase clock flip-flop, rising edge} 0 -320 0 0 0.4 0.4 {}
-T {Dynamic nodes X, Y and Z hold the state for one 50 ns period at most. That is all a stage
-register needs, because its own sample request reloads it every conversion.} 0 -280 0 0 0.2 0.2 {}
+T {X and Y are dynamic only while the clock is high. Z would float for the rest of the period and, at
+85 C, leak to mid-rail within a few hundred ns and turn the output inverter on, which cost 300 uA in
+power-down. M12 and M13 keep Z from Q. They are 0.15u/1u, so the clocked stage overrides them at once.} 0 -280 0 0 0.2 0.2 {}
 T {Minimum length everywhere, n 0.3u and p 0.5u. The clock is the stage's REQ with a sharp
 edge and the load is one nitap_ctrl input, so speed is not the issue. Series pair M1-M2 0.6u.} 0 -220 0 0 0.2 0.2 {}
 T {Wire loads: none added, every net stays inside a 6 x 4 um cell.} 0 -160 0 0 0.2 0.2 {}
@@ -73,3 +74,13 @@ C {devices/lab_pin.sym} 1980 0 0 0 {name=l11g lab=Z}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l11d lab=Q}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l11s lab=VSS}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l11b lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=M12 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l12g lab=Q}
+C {devices/lab_pin.sym} 2220 30 0 1 {name=l12d lab=Z}
+C {devices/lab_pin.sym} 2220 -30 0 1 {name=l12s lab=VDD}
+C {devices/lab_pin.sym} 2220 0 0 1 {name=l12b lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M13 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l13g lab=Q}
+C {devices/lab_pin.sym} 2420 -30 0 1 {name=l13d lab=Z}
+C {devices/lab_pin.sym} 2420 30 0 1 {name=l13s lab=VSS}
+C {devices/lab_pin.sym} 2420 0 0 1 {name=l13b lab=VSS}

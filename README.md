@@ -54,11 +54,15 @@ upper levels in hand-written SPICE.
 
 ## 2. Results
 
-Figures come from `signoff run signoff/nitap.toml` or `signoff sim` on the
-schematic (estimated wire loads, junction areas from the PDK's estimate).
-No figure yet comes from the model or an extracted layout.
+Every figure below comes from the schematic, with estimated wire loads and
+the PDK's estimate of junction areas, run by `signoff sim signoff/nitap.toml
+BENCH --corner tt,ss_cold,ff_hot`. No figure comes from the model or from an
+extracted layout yet, because neither exists. A row marked pending is on
+signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+RESULT_ROWS
 
 The noise of the sampling network and ring amplifiers is added to the
 whole-converter decks as a seeded trrandom source at the input. Its size is
@@ -66,7 +70,18 @@ an estimate, because transient simulation in ngspice is noiseless.
 
 ## 3. Simulation time
 
-BENCHMARK_TABLE
+The converter has about 2,500 PSP transistors, and simulation time decides
+what CI can run. The figures below come from ngspice's own resource report
+on this machine, one thread a run.
+
+BENCHMARK_ROWS
+
+adc_fs4 is therefore run as four 16-sample segments side by side
+(scripts/adc_segments.py). Each segment starts with every CM_DC at its
+converged level, takes four warm-up conversions, and shifts the input sine
+by 16 samples, so the four records join into one coherent 64-sample record.
+adc_burst has to run its wake and its record in one piece and is capped in
+CI, so its rows stay pending until the converter is smaller.
 
 ## 4. Use
 
@@ -76,7 +91,7 @@ SG13G2 PDK under PDK_ROOT. The signoff command's last line is its verdict,
 and only SIGNOFF PASS is signed off.
 
 The typical whole-converter bench, which prints SNDR and writes the spectrum
-plot:
+plot to build/adc_fs4_spectrum.png, takes about an hour on four cores:
 
     make adc
 
@@ -97,7 +112,7 @@ built yet.
 | spice | Upper levels |
 | rtl | nitap_ctrl |
 | benches | ngspice decks, one for each row |
-| scripts | FFT and control-timing measurements |
+| scripts | FFT, segmented record and control-timing measurements |
 | signoff | Locked limits, configuration and the pending list |
 | tests | Tests of the scripts, tests/cases |
 | doc | Design review table and design failure notes |
