@@ -60,6 +60,9 @@ xadc inp inn refp refn cm dzp dzn clk dmode aen rst coarse
 
 * The bridges switch in 5 ps, so they add no delay of their own. The
 * analog-bound outputs go through the drive resistance of a logic output.
+* Before the control block's first clock edge its outputs are unknown, and
+* the bridge drives them high, so RST holds every stage idle. At mid-rail
+* the whole macro thrashes for 60 ns and costs several minutes of CPU.
 atologic [clk en qh6 qh5 qh4 qh3 qh2 qh1 ql6 ql5 ql4 ql3 ql2 ql1
 +        qto6 qto5 qto4 qto3 qto2 qto1 qsd6 qsd5 qsd4 qsd3 qsd2 qsd1
 +        idle6 idle5 idle4 idle3 idle2 idle1 ft2 ft1 ft0 eoc]
@@ -79,7 +82,7 @@ atoanalog [d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
 +        dvalid late tof5 tof4 tof3 tof2 tof1 tof0
 +        aen_d rst_d coarse_d] to_analog
 .model to_logic  adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=5p fall_delay=5p)
-.model to_analog dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=50p t_fall=50p)
+.model to_analog dac_bridge(out_low=0 out_high={vddd} out_undef={vddd} t_rise=50p t_fall=50p)
 raen    aen_d    aen    500
 rrst    rst_d    rst    500
 rcoarse coarse_d coarse 500

@@ -1,6 +1,6 @@
-NITAP adc_pilot: CPU cost of four conversions
+NITAP adc_pilot: CPU cost of the pre-roll and four conversions
 * ------------------------------------------------------------------------------
-* adc_pilot.sp    whole converter, simulation cost a conversion
+* adc_pilot.sp    whole converter, simulation cost of four conversions
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/nitap_stage1.spice
@@ -29,19 +29,14 @@ ven en 0 pwl(0 0 80n 0 80.1n {vddd})
 .save v(code) v(dvalid) v(late) v(rst) v(idle6) v(xadc.R1) v(xadc.R6) v(xadc.K7)
 +     v(xadc.O1P) v(xadc.O1N) v(xadc.S1) v(xadc.S6) v(xadc.xs1.AMP) v(xadc.xs6.AMP)
 
-* Stage 1 first samples at the CLK fall of 310 ns. The deck runs the same
-* transient twice, to 310 ns and to 510 ns, so the difference of the two
-* resource reports is the cost of four conversions.
+* Stage 1 first samples at the CLK fall of 310 ns, so the run holds the
+* 310 ns pre-roll and four conversions. An adc_fs4 segment holds the same
+* pre-roll and 21 conversions, and the two resource reports give the cost
+* of a conversion.
 .control
 set num_threads=1
-tran 0.5n 310n uic
-rusage time totiter traniter tranpoints
-reset
 tran 0.5n 510n uic
 rusage time totiter traniter tranpoints
-meas tran r1_up when v(xadc.R1)=0.6 rise=last
-meas tran k7_up when v(xadc.K7)=0.6 rise=last
-meas tran rst_fall when v(rst)=0.6 fall=1
 .endc
 
 .end

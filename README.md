@@ -62,7 +62,23 @@ signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-RESULT_ROWS
+| sndr_fs4_64 (adc_fs4) | at least 44 dB | FS4_SNDR | | | FS4_STATUS |
+| power_20msps (adc_fs4) | at most 1.5 mW | FS4_P | | | FS4_PSTATUS |
+| sndr_burst_32 (adc_burst) | at least 41 dB | BURST_SNDR | not run | not run | pending, cut off in CI |
+| timeouts_burst_32 (adc_burst) | at most 0 | BURST_TO | not run | not run | pending, cut off in CI |
+| wake_us (adc_burst) | at most 1.5 us | BURST_WAKE | not run | not run | pending, cut off in CI |
+| i_powerdown (adc_pd) | at most 2 uA | PD_TT | PD_SS | 303.6 uA | pending |
+| ringamp_settle (ringamp_step) | at most 2 mV | 3.11 mV | 36.5 mV | 0.64 mV | pending |
+| ringamp_ring (ringamp_step) | at most 1 mV | 0.134 mV | 0.086 mV | 0.029 mV | met |
+| cmfb_converge (cmfb_start) | at most 1000 ns | 823.8 ns | never | 823.3 ns | pending |
+| boot_start (boot_start) | at least 0.85 | 0.921 | 0.924 | 0.913 | met |
+| cmp_offset (cmp_offset, 30 seeds, mean +/- 3 sigma) | +/-40 mV | -19.8 to 31.2 mV | -22.1 to 28.5 mV | -19.4 to 33.7 mV | met |
+| mdac_ratio (mdac_ratio, 30 seeds, mean +/- 3 sigma) | +/-0.6 % | -0.398 to 0.363 % | -0.395 to 0.365 % | -0.398 to 0.363 % | met |
+| early_quantization, own row (ringamp_step) | at most 30 mV | 31.2 mV | 48.4 mV | 37.0 mV | pending |
+| aperture_stage1, own row (ringamp_step) | at most 20 mV | 1.01 mV | 1.24 mV | 0.83 mV | met |
+| ctrl_bench_failures (ctrl_tb, Icarus) | 0 | 0 | | | met |
+| ctrl_reset_unknowns (ctrl_reset, Icarus) | 0 | 0 | | | met |
+| model rows, model agreement, control flow | | not built | | | pending |
 
 The noise of the sampling network and ring amplifiers is added to the
 whole-converter decks as a seeded trrandom source at the input. Its size is
