@@ -15,8 +15,8 @@ NITAP adc_fs4: 64-sample coherent sine at -1 dBFS near fs/4, typical
 
 * 15 cycles in 64 samples at 20 MS/s (fin = 4.6875 MHz), -1 dBFS of the
 * 0.8 V differential full scale. scripts/adc_segments.py runs this deck as
-* four segments side by side and sets segment_shift, which advances the sine
-* by 16 samples a segment, so the four records join into one.
+* eight segments side by side and sets segment_shift, which advances the sine
+* by 8 samples a segment, so the eight records join into one.
 .param ampdiff   = 0.3565
 .param segment_shift = 0
 * Input noise a side, from stage1_noise at tt (sampled kT/C plus an equal
@@ -49,7 +49,7 @@ ven en 0 pwl(0 0 80n 0 80.1n {vddd})
 
 .control
 set num_threads=1
-tran 0.5n 1.36u uic
+tran 0.5n 0.95u uic
 rusage all
 
 * one record line a conversion, read mid-period
@@ -57,7 +57,7 @@ echo "# time_ns code dvalid late" > codes.txt
 let k = 0
 let lates = 0
 let tracks = 0
-while k < 26
+while k < 18
   let tk = 85e-9 + k*50e-9
   meas tran c find v(code) at=$&tk
   meas tran dv find v(dvalid) at=$&tk
@@ -74,14 +74,14 @@ while k < 26
   let k = k + 1
 end
 
-* power over the 16 recorded conversions
-meas tran ivdd  avg i(vdda)  from=0.41u to=1.21u
-meas tran irefp avg i(vrefp) from=0.41u to=1.21u
-meas tran irefn avg i(vrefn) from=0.41u to=1.21u
-meas tran icm   avg i(vcm)   from=0.41u to=1.21u
-meas tran idzp  avg i(vdzp)  from=0.41u to=1.21u
-meas tran idzn  avg i(vdzn)  from=0.41u to=1.21u
-meas tran vsup  avg v(vdd)   from=0.41u to=1.21u
+* power over the 8 recorded conversions
+meas tran ivdd  avg i(vdda)  from=0.41u to=0.81u
+meas tran irefp avg i(vrefp) from=0.41u to=0.81u
+meas tran irefn avg i(vrefn) from=0.41u to=0.81u
+meas tran icm   avg i(vcm)   from=0.41u to=0.81u
+meas tran idzp  avg i(vdzp)  from=0.41u to=0.81u
+meas tran idzn  avg i(vdzn)  from=0.41u to=0.81u
+meas tran vsup  avg v(vdd)   from=0.41u to=0.81u
 let p_mw = -1e3*(vsup*ivdd + 0.8*irefp + 0.4*irefn + 0.6*icm + (vsup/2)*(idzp + idzn))
 echo "p_mw = $&p_mw"
 

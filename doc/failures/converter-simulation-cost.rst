@@ -23,8 +23,9 @@ Fix
 ---
 
 The decks limit the step to 0.5 ns and use KLU, which saved about 12%.
-adc_fs4 is run by scripts/adc_segments.py as four segments of 16 samples
+adc_fs4 is run by scripts/adc_segments.py as eight segments of 8 samples
 side by side. Each segment starts from converged CM_DC, warms up for four
-conversions and shifts the input by 16 samples, so the four records join
-into the same coherent 64-sample record. The device count is still the main
+conversions and shifts the input by 8 samples, so the eight records join
+into the same coherent 64-sample record. A run of four 16-sample segments
+still took over 90 minutes of CPU a segment at tt. The device count is still the main
 cost and is the first thing to reduce.

@@ -92,10 +92,10 @@ on this machine, one thread a run.
 
 BENCHMARK_ROWS
 
-adc_fs4 is therefore run as four 16-sample segments side by side
+adc_fs4 is therefore run as eight 8-sample segments side by side
 (scripts/adc_segments.py). Each segment starts with every CM_DC at its
 converged level, takes four warm-up conversions, and shifts the input sine
-by 16 samples, so the four records join into one coherent 64-sample record.
+by 8 samples, so the eight records join into one coherent 64-sample record.
 adc_burst has to run its wake and its record in one piece and is capped in
 CI, so its rows stay pending until the converter is smaller.
 
