@@ -3,7 +3,8 @@
 NITAP is an 8-bit, 20 MS/s pipelined ADC hard macro in IHP SG13G2 for the
 burst-mode monitor channel of an optical-link transceiver. It converts a
 0.8 V peak-to-peak differential input around 0.6 V on sg13_lv devices at
-1.2 V, powers down between bursts and wakes to a valid code within 1.5 us.
+1.2 V. It is meant to power down between bursts and wake to a valid code
+within 1.5 us.
 
 Six 1.5-bit flip-around stages and a 2-bit flash form the pipeline. Each
 stage amplifies its residue with two single-ended three-inverter ring
@@ -64,9 +65,9 @@ signoff/pending.
 |---|---|---|---|---|---|
 | sndr_fs4_64 (adc_fs4) | at least 44 dB | FS4_SNDR | | | FS4_STATUS |
 | power_20msps (adc_fs4) | at most 1.5 mW | FS4_P | | | FS4_PSTATUS |
-| sndr_burst_32 (adc_burst) | at least 41 dB | BURST_SNDR | not run | not run | pending, cut off in CI |
-| timeouts_burst_32 (adc_burst) | at most 0 | BURST_TO | not run | not run | pending, cut off in CI |
-| wake_us (adc_burst) | at most 1.5 us | BURST_WAKE | not run | not run | pending, cut off in CI |
+| sndr_burst_32 (adc_burst) | at least 41 dB | not finished | not finished | not finished | pending, cut off in CI |
+| timeouts_burst_32 (adc_burst) | at most 0 | not finished | not finished | not finished | pending, cut off in CI |
+| wake_us (adc_burst) | at most 1.5 us | not finished | not finished | not finished | pending, cut off in CI |
 | i_powerdown (adc_pd) | at most 2 uA | PD_TT | PD_SS | 303.6 uA | pending |
 | ringamp_settle (ringamp_step) | at most 2 mV | 3.11 mV | 36.5 mV | 0.64 mV | pending |
 | ringamp_ring (ringamp_step) | at most 1 mV | 0.134 mV | 0.086 mV | 0.029 mV | met |
