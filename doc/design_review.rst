@@ -26,9 +26,11 @@ row says otherwise.
        input leaves a 0.513 V stage-1 residue and stages 2 and 3 rail.
      - VREFP 0.8 V and VREFN 0.4 V, ladder of eight 50 mV segments, stage
        thresholds at the 0.65/0.55 V taps, VREFP through transmission gates.
-     - ringamp_step drives stage 1 at +0.4, -0.4 and +0.02 V differential and
-       prints each residue. adc_fs4 prints its code range. Result: see
-       section 2.
+     - stage1_sweep steps stage 1 over -0.4 to +0.4 V in 50 mV steps at tt.
+       The largest residue was 413 mV and the code edges fell between -100
+       and -50 mV and between +50 and +100 mV. The residue errors of 5 to 17
+       mV are the ring amplifier's (ringamp_settle, pending). Slow and fast
+       corners not run yet.
    * - DR-2
      - blocker
      - From railed CM_DC every stage waits out a long timeout, the chain
@@ -37,8 +39,9 @@ row says otherwise.
      - Tracking timeout at about twice the slowest slew, t_d2 skipped after a
        timeout, LATE ignored during warm-up, every CMFB updated each cycle.
      - adc_burst from railed outputs and CM_DC prints late_wake and
-       stage6_settled_cycle. ctrl_tb times out every stage during warm-up
-       and expects no flush (failures = 0 in Icarus).
+       stage6_settled_cycle, but no run of it has finished (it is cut off in
+       CI). ctrl_tb times out every stage during warm-up and expects no
+       flush (failures = 0 in Icarus).
    * - DR-3
      - serious
      - Stage 6's request had no acknowledge, so the pipeline stalled.
@@ -52,8 +55,8 @@ row says otherwise.
      - Each stage loads its decision and flags into its own register on its
        own sample request.
      - adc_burst prints ctrl_input_margin_ns, the least time from a CLK fall
-       to a change of any nitap_ctrl input (at least 2 ns, judged at ff_hot).
-       The flow's hold slack is pending.
+       to a change of any nitap_ctrl input (at least 2 ns, judged at ff_hot),
+       but no run of it has finished. The flow's hold slack is pending.
    * - DR-5
      - serious
      - A 12 ns timeout in one stage at the slow corner overruns the chain,

@@ -63,12 +63,12 @@ signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| sndr_fs4_64 (adc_fs4) | at least 44 dB | FS4_SNDR | | | FS4_STATUS |
-| power_20msps (adc_fs4) | at most 1.5 mW | FS4_P | | | FS4_PSTATUS |
+| sndr_fs4_64 (adc_fs4) | at least 44 dB | no complete run yet | | | pending |
+| power_20msps (adc_fs4) | at most 1.5 mW | no complete run yet | | | expected met |
 | sndr_burst_32 (adc_burst) | at least 41 dB | not finished | not finished | not finished | pending, cut off in CI |
 | timeouts_burst_32 (adc_burst) | at most 0 | not finished | not finished | not finished | pending, cut off in CI |
 | wake_us (adc_burst) | at most 1.5 us | not finished | not finished | not finished | pending, cut off in CI |
-| i_powerdown (adc_pd) | at most 2 uA | PD_TT | PD_SS | 303.6 uA | pending |
+| i_powerdown (adc_pd) | at most 2 uA | not run as a bench | not run as a bench | 303.6 uA | pending |
 | ringamp_settle (ringamp_step) | at most 2 mV | 3.11 mV | 36.5 mV | 0.64 mV | pending |
 | ringamp_ring (ringamp_step) | at most 1 mV | 0.134 mV | 0.086 mV | 0.029 mV | met |
 | cmfb_converge (cmfb_start) | at most 1000 ns | 823.8 ns | never | 823.3 ns | pending |
@@ -91,7 +91,19 @@ The converter has about 2,500 PSP transistors, and simulation time decides
 what CI can run. The figures below come from ngspice's own resource report
 on this machine, one thread a run.
 
-BENCHMARK_ROWS
+The table below gives the runs that finished or were stopped, at tt.
+
+| Run | Simulated | CPU | Note |
+|---|---|---|---|
+| Scratch pilot of the converter, 300 ns and 510 ns runs compared | 4 conversions | 424 s, 106 s a conversion | before KLU and the 0.5 ns step limit, trapezoidal, reltol 1e-3 |
+| adc_fs4, one 16-sample segment | 310 ns pre-roll and 21 conversions | over 96 min, stopped at its 100-minute limit | about 4.5 min a conversion |
+| adc_burst | wake and 32-sample record | over 92 min, stopped | not finished |
+| ringamp_step | 3 copies of stages 1 and 2, 100 ns | about 2 min | 1,240 timepoints for one copy |
+
+A timepoint takes about 4.3 Newton iterations and an iteration about 15 ms,
+almost all of it in the PSP model's evaluation. KLU saved about 12%. The
+adc_pilot deck at ss_cold did not finish inside this work and has no figure
+yet.
 
 adc_fs4 is therefore run as eight 8-sample segments side by side
 (scripts/adc_segments.py). Each segment starts with every CM_DC at its
