@@ -88,10 +88,9 @@ an estimate, because transient simulation in ngspice is noiseless.
 ## 3. Simulation time
 
 The converter has about 2,500 PSP transistors, and simulation time decides
-what CI can run. The figures below come from ngspice's own resource report
-on this machine, one thread a run.
-
-The table below gives the runs that finished or were stopped, at tt.
+what CI can run. The table below gives the runs at tt that finished or were
+stopped, from ngspice's own resource report or the process's CPU time on
+this machine, one thread a run.
 
 | Run | Simulated | CPU | Note |
 |---|---|---|---|
@@ -120,7 +119,8 @@ SG13G2 PDK under PDK_ROOT. The signoff command's last line is its verdict,
 and only SIGNOFF PASS is signed off.
 
 The typical whole-converter bench, which prints SNDR and writes the spectrum
-plot to build/adc_fs4_spectrum.png, takes about an hour on four cores:
+plot to build/adc_fs4_spectrum.png, keeps eight cores busy for more than an
+hour:
 
     make adc
 
