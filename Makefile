@@ -17,7 +17,9 @@ all: netlists rtl
 
 netlists: $(LEAVES:%=$(NETLIST)/%.spice)
 
-$(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+# A netlist carries copies of its children's subcircuits, so it is rebuilt
+# whenever any schematic changes.
+$(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 	@mkdir -p $(NETLIST) $(HOME)/.xschem
 	$(XSCHEM) -o $(NETLIST) $<
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "$@: no subcircuit header"; rm -f $@; exit 1; }
