@@ -68,7 +68,7 @@ signoff/pending.
 | sndr_burst_32 (adc_burst) | at least 41 dB | not finished | not finished | not finished | pending, cut off in CI |
 | timeouts_burst_32 (adc_burst) | at most 0 | not finished | not finished | not finished | pending, cut off in CI |
 | wake_us (adc_burst) | at most 1.5 us | not finished | not finished | not finished | pending, cut off in CI |
-| i_powerdown (adc_pd) | at most 2 uA | 0.090 uA | PD_SS | 303.6 uA | pending |
+| i_powerdown (adc_pd) | at most 2 uA | 0.090 uA | 0.018 uA | 3.19 uA | pending |
 | ringamp_settle (ringamp_step) | at most 2 mV | 3.11 mV | 36.5 mV | 0.64 mV | pending |
 | ringamp_ring (ringamp_step) | at most 1 mV | 0.134 mV | 0.086 mV | 0.029 mV | met |
 | cmfb_converge (cmfb_start) | at most 1000 ns | 823.8 ns | never | 823.3 ns | pending |
