@@ -55,6 +55,11 @@ spread of the six errors.
        2.2 and 2.5 mV rms.
    * - As above with output 0.4u/0.2u
      - Spread 13.7 mV.
+   * - Second-stage headers and footers cut to 0.5u and 0.3u, to lower
+       the second stage's gain near its trip point
+     - Spread 26.0 mV.
+   * - As above with coupling caps 20 fF
+     - Limit cycle.
 
 Both candidates were then run in ringamp_step at tt, ss_cold and ff_hot
 (schematic), where stage 2 samples at stage 1's own request rather than
