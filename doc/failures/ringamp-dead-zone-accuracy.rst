@@ -60,8 +60,14 @@ spread of the six errors.
      - Spread 26.0 mV.
    * - As above with coupling caps 20 fF
      - Limit cycle.
+   * - First cut plus a fine loop: a second pair of second-stage inverters
+       on their own 10 fF coupling caps, enabled at their drains so that
+       they see the bare 20 mV dead zone, driving a weak 0.15u/1u and
+       0.15u/2u output pair in parallel with the main one
+     - Spread 3.3 mV at 94 ns, 1.2 mV rms, but 23 mV at stage 1's request,
+       because the fine loop needs about 6 ns more to settle.
 
-Both candidates were then run in ringamp_step at tt, ss_cold and ff_hot
+The candidates were then run in ringamp_step at tt, ss_cold and ff_hot
 (schematic), where stage 2 samples at stage 1's own request rather than
 after a long hold.
 
@@ -80,6 +86,10 @@ after a long hold.
      - settle 2.26 mV, final residue 3.5 % high
      - settle 147.7 mV, early error 138 mV
      - settle 3.28 mV
+   * - First cut plus the fine loop
+     - settle 12.3 mV, final residues within 1.5 mV of ideal
+     - settle 150 mV, ring 11.5 mV
+     - settle 3.54 mV
    * - First cut (L = 0.2u 6u/3u, 10 fF, output 1u/0.5u)
      - settle 3.11 mV
      - settle 36.5 mV
@@ -92,10 +102,14 @@ settles far too slowly at ss_cold and its residue gain moves by 3.5 %.
 Fix
 ---
 
-Not fixed. The first cut is kept, because neither candidate is better at
-every corner and neither was run in the whole converter. The harness shows
-that more first-stage gain and a smaller injected step do narrow the
-spread, but only with an output stage that is too slow for the stage's
-timing. The next step is a dead zone that is narrowed only after slew-done,
-or a second stage of lower gain, so that the output devices sit in weak
-inversion at balance and the loop keeps settling inside the dead zone.
+Not fixed. The first cut is kept, because no candidate is better at every
+corner and none was run in the whole converter. The harness shows that more
+first-stage gain and a smaller injected step do narrow the spread, but only
+with an output stage that is too slow for the stage's timing.
+
+The fine loop is the most promising of the attempts. It brings the final
+residue within 1.5 mV of ideal at tt, but it settles about 6 ns after the
+request, and six stages cannot each take 6 ns more inside the period. The
+next step is a faster fine loop whose own limit cycle stays below 1 mV,
+with the stage timing budget revised around it, and a fix for its
+oscillation at ss_cold.
