@@ -50,7 +50,7 @@ btof tofany 0 v = (v(tof0)>0.6) + (v(tof1)>0.6) + (v(tof2)>0.6)
 
 .control
 set num_threads=1
-tran 0.5n 2.95u uic
+tran 0.5n 2.957u uic
 rusage all
 
 * every control input but EN, for the capture-edge margin
@@ -75,15 +75,15 @@ while k < 58
   let tk = 85e-9 + k*50e-9
   meas tran c find v(code) at=$&tk
   meas tran dv find v(dvalid) at=$&tk
-  meas tran lt find v(late) at=$&tk
+  meas tran latev find v(late) at=$&tk
   meas tran tf find v(tofany) at=$&tk
   let tns = tk*1e9
-  let cv = round(c)
+  let cv = floor(c + 0.5)
   let dvv = dv gt 0.6
-  let ltv = lt gt 0.6
+  let ltv = latev gt 0.6
   if dvv
     if valid < 32
-      let timeouts = timeouts + round(tf)
+      let timeouts = timeouts + (tf gt 0.6)
     end
     let valid = valid + 1
   else

@@ -40,7 +40,7 @@ ven en 0 pwl(0 0 80n 0 80.1n {vddd})
 +   v(xadc.xs4.xcore.xcmfb.xc3.1)={cmdc0} v(xadc.xs5.xcore.xcmfb.xc3.1)={cmdc0} v(xadc.xs6.xcore.xcmfb.xc3.1)={cmdc0}
 +   v(xadc.xs4.xcore.VTOP)={cmdc0} v(xadc.xs5.xcore.VTOP)={cmdc0} v(xadc.xs6.xcore.VTOP)={cmdc0}
 
-.save v(code) v(dvalid) v(late) v(idle6) v(clk) i(vdda) i(vrefp) i(vrefn) i(vcm)
+.save v(code) v(dvalid) v(late) v(idle6) v(clk) v(vdd) i(vdda) i(vrefp) i(vrefn) i(vcm)
 +     i(vdzp) i(vdzn)
 
 * ==============================================================================
@@ -49,7 +49,7 @@ ven en 0 pwl(0 0 80n 0 80.1n {vddd})
 
 .control
 set num_threads=1
-tran 0.5n 0.95u uic
+tran 0.5n 0.957u uic
 rusage all
 
 * one record line a conversion, read mid-period
@@ -61,11 +61,11 @@ while k < 18
   let tk = 85e-9 + k*50e-9
   meas tran c find v(code) at=$&tk
   meas tran dv find v(dvalid) at=$&tk
-  meas tran lt find v(late) at=$&tk
+  meas tran latev find v(late) at=$&tk
   let tns = tk*1e9
-  let cv = round(c)
+  let cv = floor(c + 0.5)
   let dvv = dv gt 0.6
-  let ltv = lt gt 0.6
+  let ltv = latev gt 0.6
   let lates = lates + ltv
   let te = tk + 20e-9
   meas tran i6 find v(idle6) at=$&te
