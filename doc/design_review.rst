@@ -47,7 +47,9 @@ row says otherwise.
      - Stage 6's request had no acknowledge, so the pipeline stalled.
      - The flash acknowledges once its three latches have resolved.
      - adc_fs4 and adc_burst print stage6_idle (stage 6 idle 5 ns before
-       every sampling edge) and late_events.
+       every sampling edge) and late_events. The CI run of adc_fs4 at tt
+       (schematic) found stage 6 idle at all 144 record points of its eight
+       segments and no LATE event.
    * - DR-4
      - serious
      - Stage flags changed within 0.5 ns of the capture edge, inside the

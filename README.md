@@ -59,12 +59,13 @@ Every figure below comes from the schematic, with estimated wire loads and
 the PDK's estimate of junction areas, run by `signoff sim signoff/nitap.toml
 BENCH --corner tt,ss_cold,ff_hot`. No figure comes from the model or from an
 extracted layout yet, because neither exists. A row marked pending is on
-signoff/pending.
+signoff/pending. The adc_fs4 figures come from the clean-clone CI run of
+`signoff run signoff/nitap.toml` at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| sndr_fs4_64 (adc_fs4) | at least 44 dB | no complete run yet | | | pending |
-| power_20msps (adc_fs4) | at most 1.5 mW | no complete run yet | | | expected met |
+| sndr_fs4_64 (adc_fs4) | at least 44 dB | 26.1 dB (SFDR 32.4 dB, ENOB 4.05) | | | pending |
+| power_20msps (adc_fs4) | at most 1.5 mW | 0.333 mW | | | met |
 | sndr_burst_32 (adc_burst) | at least 41 dB | not finished | not finished | not finished | pending, cut off in CI |
 | timeouts_burst_32 (adc_burst) | at most 0 | not finished | not finished | not finished | pending, cut off in CI |
 | wake_us (adc_burst) | at most 1.5 us | not finished | not finished | not finished | pending, cut off in CI |
@@ -96,6 +97,8 @@ this machine, one thread a run.
 |---|---|---|---|
 | Scratch pilot of the converter, 300 ns and 510 ns runs compared | 4 conversions | 424 s, 106 s a conversion | before KLU and the 0.5 ns step limit, trapezoidal, reltol 1e-3 |
 | adc_fs4, one 16-sample segment | 310 ns pre-roll and 21 conversions | over 96 min, stopped at its 100-minute limit | about 4.5 min a conversion |
+| adc_fs4, eight 8-sample segments side by side | 0.95 us, 19 conversions a segment | about 82 min a segment | about 4.3 min a conversion; every segment then failed at its last step on a fault of the deck, since corrected |
+| Whole CI sign-off run, adc_fs4 beside the block benches | eight segments of 0.957 us and every block bench at three corners | 5,396 s of wall time for the spec group | adc_fs4 set the length |
 | adc_burst | wake and 32-sample record | over 92 min, stopped | not finished |
 | ringamp_step | 3 copies of stages 1 and 2, 100 ns | about 2 min | 1,240 timepoints for one copy |
 
