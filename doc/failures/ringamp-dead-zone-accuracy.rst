@@ -42,14 +42,14 @@ spread of the six errors.
        short in ringamp_step).
    * - Enable switches at the drains of the second-stage inverters, dead
        zone 10, 20 or 30 mV a side
-     - Limit cycle in every case, also with the first stage at L = 0.5u and
-       a 0.6u/0.3u output stage.
+     - No lock in any case (errors of up to 250 mV at 94 ns), also with
+       the first stage at L = 0.5u and a 0.6u/0.3u output stage.
    * - First stage at L = 0.5u, 6u/3u
-     - Spread 32 mV. Higher gain alone makes the overshoot worse.
+     - Spread 32 mV. Higher gain alone does not help.
    * - First stage at L = 0.5u, 10u/5u
      - Spread 12.9 mV.
    * - First stage at L = 0.5u, coupling caps 20 fF, output 1u/0.5u
-     - Limit cycle.
+     - No lock (errors up to 290 mV at 94 ns).
    * - First stage at L = 0.5u, coupling caps 20 fF, output 0.6u/0.3u
      - Spread 6.6 and 7.3 mV (two runs with different CM_DC start values),
        2.2 and 2.5 mV rms.
@@ -59,7 +59,7 @@ spread of the six errors.
        the second stage's gain near its trip point
      - Spread 26.0 mV.
    * - As above with coupling caps 20 fF
-     - Limit cycle.
+     - No lock (errors up to 290 mV at 94 ns).
    * - First cut plus a fine loop: a second pair of second-stage inverters
        on their own 10 fF coupling caps, enabled at their drains so that
        they see the bare 20 mV dead zone, driving a weak 0.15u/1u and
