@@ -55,32 +55,32 @@ upper levels in hand-written SPICE.
 
 ## 2. Results
 
-Every figure below comes from the schematic, with estimated wire loads and
+Every transistor figure below comes from the schematic, with estimated wire loads and
 the PDK's estimate of junction areas, run by `signoff sim signoff/nitap.toml
 BENCH --corner tt,ss_cold,ff_hot`. No figure comes from the model or from an
 extracted layout yet, because neither exists. A row marked pending is on
 signoff/pending. The adc_fs4 figures come from the clean-clone CI run of
 `signoff run signoff/nitap.toml` at tt.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| sndr_fs4_64 (adc_fs4) | at least 44 dB | 26.1 dB (SFDR 32.4 dB, ENOB 4.05) | | | pending |
-| power_20msps (adc_fs4) | at most 1.5 mW | 0.333 mW | | | met |
-| sndr_burst_32 (adc_burst) | at least 41 dB | not finished | not finished | not finished | pending, cut off in CI |
-| timeouts_burst_32 (adc_burst) | at most 0 | not finished | not finished | not finished | pending, cut off in CI |
-| wake_us (adc_burst) | at most 1.5 us | not finished | not finished | not finished | pending, cut off in CI |
-| i_powerdown (adc_pd) | at most 2 uA | 0.090 uA | 0.018 uA | 3.19 uA | pending |
-| ringamp_settle (ringamp_step) | at most 2 mV | 3.11 mV | 36.5 mV | 0.64 mV | pending |
-| ringamp_ring (ringamp_step) | at most 1 mV | 0.134 mV | 0.086 mV | 0.029 mV | met |
-| cmfb_converge (cmfb_start) | at most 1000 ns | 823.8 ns | never | 823.3 ns | pending |
-| boot_start (boot_start) | at least 0.85 | 0.921 | 0.924 | 0.913 | met |
-| cmp_offset (cmp_offset, 30 seeds, mean +/- 3 sigma) | +/-40 mV | -19.8 to 31.2 mV | -22.1 to 28.5 mV | -19.4 to 33.7 mV | met |
-| mdac_ratio (mdac_ratio, 30 seeds, mean +/- 3 sigma) | +/-0.6 % | -0.398 to 0.363 % | -0.395 to 0.365 % | -0.398 to 0.363 % | met |
-| early_quantization, own row (ringamp_step) | at most 30 mV | 31.2 mV | 48.4 mV | 37.0 mV | pending |
-| aperture_stage1, own row (ringamp_step) | at most 20 mV | 1.01 mV | 1.24 mV | 0.83 mV | met |
-| ctrl_bench_failures (ctrl_tb, Icarus) | 0 | 0 | | | met |
-| ctrl_reset_unknowns (ctrl_reset, Icarus) | 0 | 0 | | | met |
-| model rows, model agreement, control flow | | not built | | | pending |
+| Row | Limit | tt | ss_cold | ff_hot | Status | Run | Source |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sndr_fs4_64 (adc_fs4) | at least 44 dB | 26.1 dB (SFDR 32.4 dB, ENOB 4.05) |  |  | pending | CI `signoff run`, tt | schematic |
+| power_20msps (adc_fs4) | at most 1.5 mW | 0.333 mW |  |  | met | CI `signoff run`, tt | schematic |
+| sndr_burst_32 (adc_burst) | at least 41 dB | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 30 min | schematic |
+| timeouts_burst_32 (adc_burst) | at most 0 | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 30 min | schematic |
+| wake_us (adc_burst) | at most 1.5 us | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 30 min | schematic |
+| i_powerdown (adc_pd) | at most 2 uA | 0.090 uA | 0.018 uA | 3.19 uA | pending | `signoff sim`, three corners | schematic |
+| ringamp_settle (ringamp_step) | at most 2 mV | 3.11 mV | 36.5 mV | 0.64 mV | pending | `signoff sim`, three corners | schematic |
+| ringamp_ring (ringamp_step) | at most 1 mV | 0.133 mV | 0.086 mV | 0.029 mV | met | `signoff sim`, three corners | schematic |
+| cmfb_converge (cmfb_start) | at most 1000 ns | 823.8 ns | never | 823.3 ns | pending | `signoff sim`, three corners | schematic |
+| boot_start (boot_start) | at least 0.85 | 0.921 | 0.924 | 0.913 | met | `signoff sim`, three corners | schematic |
+| cmp_offset (cmp_offset, 30 seeds, mean +/- 3 sigma) | +/-40 mV | -19.8 to 31.2 mV | -22.1 to 28.5 mV | -19.4 to 33.7 mV | met | `signoff sim`, three corners | schematic |
+| mdac_ratio (mdac_ratio, 30 seeds, mean +/- 3 sigma) | +/-0.6 % | -0.398 to 0.363 % | -0.395 to 0.365 % | -0.398 to 0.363 % | met | `signoff sim`, three corners | schematic |
+| early_quantization, own row (ringamp_step) | at most 30 mV | 31.2 mV | 48.4 mV | 37.0 mV | pending | `signoff sim`, three corners | schematic |
+| aperture_stage1, own row (ringamp_step) | at most 20 mV | 1.01 mV | 1.24 mV | 0.83 mV | met | `signoff sim`, three corners | schematic |
+| ctrl_bench_failures (ctrl_tb, Icarus) | 0 | 0 |  |  | met | `signoff sim`, Icarus | RTL |
+| ctrl_reset_unknowns (ctrl_reset, Icarus) | 0 | 0 |  |  | met | `signoff sim`, Icarus | RTL |
+| model rows, model agreement, control flow |  | not built |  |  | pending | none | none |
 
 The noise of the sampling network and ring amplifiers is added to the
 whole-converter decks as a seeded trrandom source at the input. Its size is
