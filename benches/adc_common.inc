@@ -12,20 +12,7 @@
 vdda   vdd    0 {vdd}
 vddd   vddd   0 {vddd}
 
-* Reference buffers are represented by their output resistance. The
-* dead-zone bias tracks the supply, one pair at every corner.
-vrefp  refp_s 0 0.8
-vrefn  refn_s 0 0.4
-vcm    cm_s   0 0.6
-vdzp   dzp_s  0 {vdd/2 - max(0.01, 0.01 + 0.4*(1.2 - vdd))}
-vdzn   dzn_s  0 {vdd/2 + max(0.01, 0.01 + 0.4*(1.2 - vdd))}
-rrefp  refp_s refp 20
-rrefn  refn_s refn 20
-rcm    cm_s   cm   20
-rdzp   dzp_s  dzp  1k
-rdzn   dzn_s  dzn  1k
-cdzp   dzp    0    1p
-cdzn   dzn    0    1p
+.include $ROOT/benches/nitap_bias.inc
 
 * ==============================================================================
 * Clock, input and mode pins

@@ -1,6 +1,6 @@
-NITAP ringamp_step: stage-1 settling and stability with stage 2 as its load
+NITAP ringamp_step: stage-1 residue against the ideal, stage 2 as its load
 * ------------------------------------------------------------------------------
-* ringamp_step.sp    stage-1 residue settling under its own timing
+* ringamp_step.sp    stage-1 and stage-2 residue settling under own timing
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/nitap_stage1.spice
@@ -10,19 +10,9 @@ NITAP ringamp_step: stage-1 settling and stability with stage 2 as its load
 * Fixture
 * ==============================================================================
 
+.option klu
 vdda  vdd    0 {vdd}
-vrefp refp_s 0 0.8
-vrefn refn_s 0 0.4
-vcm   cm_s   0 0.6
-vdzp  dzp_s  0 {vdd/2 - max(0.01, 0.01 + 0.4*(1.2 - vdd))}
-vdzn  dzn_s  0 {vdd/2 + max(0.01, 0.01 + 0.4*(1.2 - vdd))}
-rrefp refp_s refp 20
-rrefn refn_s refn 20
-rcm   cm_s   cm   20
-rdzp  dzp_s  dzp  1k
-rdzn  dzn_s  dzn  1k
-cdzp  dzp    0    1p
-cdzn  dzn    0    1p
+.include $ROOT/benches/nitap_bias.inc
 vclk  clk_s  0 pulse({vdd} 0 60n 50p 50p 200n 400n)
 rclk  clk_s  clk  50
 vrst  rst_s  0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
@@ -30,125 +20,182 @@ rrst  rst_s  rst  500
 vaen  aen_s  0 pwl(0 0 20n 0 20.1n {vdd})
 raen  aen_s  aen  500
 vhold hold   0 {vdd}
-vlow  low    0 0
 
 xladder refp refn vdd t75 t70 t65 t60 t55 t50 t45 vdd 0 nitap_ladder
 
-* ==============================================================================
-* Three stage-1 copies: residues of +0.4 V, -0.4 V and +0.04 V
-* ==============================================================================
-
-* Stage 2 is held in reset, so it tracks stage 1's output as its real load
-* and never acknowledges. Stage 1 therefore keeps amplifying after its own
-* request, which gives the long hold for the stability figure.
-vapi api_s 0 0.8
-vani ani_s 0 0.4
-rapi api_s api 50
-rani ani_s ani 50
-xs1a api ani opa ona clk aen rst acka sda reqa smpa t65 t55 cm refp refn dzp dzn vdd low
-+    qha qla qtoa qsda idlea vdd 0 nitap_stage1
-xs2a opa ona o2pa o2na reqa acka low sda sd2a req2a t65 t55 cm refp refn dzp dzn vdd hold low
-+    qh2a ql2a qto2a qsd2a idle2a vdd 0 nitap_stage
-
-vbpi bpi_s 0 0.4
-vbni bni_s 0 0.8
-rbpi bpi_s bpi 50
-rbni bni_s bni 50
-xs1b bpi bni opb onb clk aen rst ackb sdb reqb smpb t65 t55 cm refp refn dzp dzn vdd low
-+    qhb qlb qtob qsdb idleb vdd 0 nitap_stage1
-xs2b opb onb o2pb o2nb reqb ackb low sdb sd2b req2b t65 t55 cm refp refn dzp dzn vdd hold low
-+    qh2b ql2b qto2b qsd2b idle2b vdd 0 nitap_stage
-
-vcpi cpi_s 0 0.61
-vcni cni_s 0 0.59
-rcpi cpi_s cpi 50
-rcni cni_s cni 50
-xs1c cpi cni opc onc clk aen rst ackc sdc reqc smpc t65 t55 cm refp refn dzp dzn vdd low
-+    qhc qlc qtoc qsdc idlec vdd 0 nitap_stage1
-xs2c opc onc o2pc o2nc reqc ackc low sdc sd2c req2c t65 t55 cm refp refn dzp dzn vdd hold low
-+    qh2c ql2c qto2c qsd2c idle2c vdd 0 nitap_stage
+* Stage 1 drives stage 2 through the real handshake. Stage 2 takes its
+* comparator clock from stage 1's slew-done, samples on stage 1's request
+* and acknowledges it. Nothing acknowledges stage 2, so it amplifies to the
+* end of the run. With hold2 set, stage 2 stays in track as a plain load,
+* and stage 1 then amplifies to the end of the run.
+.param vin = 0
+.param hold2 = 0
+vinp  inp_s  0 {0.6 + vin/2}
+vinn  inn_s  0 {0.6 - vin/2}
+rinp  inp_s  inp 50
+rinn  inn_s  inn 50
+vrst2 rst2_s 0 pwl(0 {vdd} 30n {vdd} 30.1n {hold2})
+rrst2 rst2_s rst2 500
+xs1 inp inn op1 on1 clk aen rst ack1 sd1 req1 smp1 t65 t55 cm refp refn dzp dzn vdd 0
++   qh1 ql1 qto1 qsd1 idle1 vdd 0 nitap_stage1
+xs2 op1 on1 op2 on2 req1 ack1 0 sd1 sd2 req2 t65 t55 cm refp refn dzp dzn vdd rst2 0
++   qh2 ql2 qto2 qsd2 idle2 vdd 0 nitap_stage
 
 * CM_DC starts near its converged value. cap_cmim holds its charge behind a
 * series resistor, so the PDK model's inner node (xc3.1) needs the same value.
-* Converged CM_DC follows the first inverter's trip point, about 0.51,
-* 0.554 and 0.606 V at 1.08, 1.2 and 1.32 V.
-.param cmdc0 = {0.558 + 0.4*(vdd - 1.2)}
-.ic v(xs1a.VTOP)={cmdc0} v(xs1b.VTOP)={cmdc0} v(xs1c.VTOP)={cmdc0}
-+   v(xs1a.xcmfb.xc3.1)={cmdc0} v(xs1b.xcmfb.xc3.1)={cmdc0} v(xs1c.xcmfb.xc3.1)={cmdc0}
-.save v(opa) v(ona) v(opb) v(onb) v(opc) v(onc) v(sda) v(sdb) v(sdc)
-+     v(reqa) v(reqb) v(reqc) v(xs1a.AMP) v(xs1b.AMP) v(xs1c.AMP)
-+     v(xs1a.TO) v(xs1b.TO) v(xs1c.TO) v(xs1a.TT) v(xs1a.CMPCK)
+.ic v(xs1.VTOP)={cmdc0} v(xs1.xcmfb.xc3.1)={cmdc0} v(xs2.xcore.VTOP)={cmdc0} v(xs2.xcore.xcmfb.xc3.1)={cmdc0}
+
+.save v(clk) v(inp) v(inn) v(op1) v(on1) v(op2) v(on2) v(sd1) v(req1) v(sd2) v(req2)
++     v(xs1.TO) v(xs2.TO) v(xs1.DH) v(xs1.DL) v(xs2.DH) v(xs2.DL) v(xs2.TT) v(xs1.TT) v(xs1.CMPCK)
 
 * ==============================================================================
 * Figures
 * ==============================================================================
 
-* settle_mv is the differential residue at stage 1's request (the instant
-* its own timing hands the residue on) against the residue 20 ns after
-* slew-done. ring_mv is the peak-to-peak residue over the last 2 ns of that
-* 20 ns hold. The worst copy is printed.
+* Each input is a run of its own, which costs far less than copies side by
+* side because no run then takes the time steps of the others.
+* The ideal residue is 2 Vin - D Vref with the nominal ratio, Vref = 0.4 V
+* and D from the stage's own comparators. Stage 1 is judged at its request
+* (settle_mv) and at its slew-done (early_q_mv). Stage 2 is judged the same
+* way against its own ideal, taken from what it sampled when its top plate
+* opened. cm_sd_mv and cm_req_mv are the worst output common-mode errors of
+* both stages at those instants. ring_mv is the peak-to-peak residue of the
+* held runs over the last 2 ns of 20 ns after slew-done.
 .control
 set num_threads=1
-tran 0.1n 100n uic
-let settle_mv = 0
-let ring_mv = 0
-let early_q_mv = 0
-let slew_ns = 0
-let timeouts = 0
-let ampa = v(xs1a.AMP)
-let ampb = v(xs1b.AMP)
-let ampc = v(xs1c.AMP)
-let toa = v(xs1a.TO)
-let tob = v(xs1b.TO)
-let toc = v(xs1c.TO)
-foreach copy a b c
-  let vd = v(op$copy) - v(on$copy)
-  meas tran tamp when amp$copy=0.6 rise=last
-  meas tran tsd when v(sd$copy)=0.6 rise=last
-  meas tran treq when v(req$copy)=0.6 rise=last
-  meas tran tto max to$copy from=50n
-  let tfinal = tsd + 20e-9
-  let tring = tsd + 18e-9
-  meas tran vreq find vd at=$&treq
-  meas tran vfin find vd at=$&tfinal
-  meas tran vmax max vd from=$&tring to=$&tfinal
-  meas tran vmin min vd from=$&tring to=$&tfinal
-  meas tran vsd find vd at=$&tsd
-  let err = 1e3*abs(vreq - vfin)
-  let early = 1e3*abs(vsd - vfin)
-  let ring = 1e3*(vmax - vmin)
-  let slew = 1e9*(tsd - tamp)
-  echo "copy $copy: residue $&vfin V, slew $&slew ns, error $&err mV, ring $&ring mV"
-  if err gt settle_mv
-    let settle_mv = err
-  end
-  if early gt early_q_mv
-    let early_q_mv = early
-  end
-  if ring gt ring_mv
-    let ring_mv = ring
-  end
-  if slew gt slew_ns
-    let slew_ns = slew
-  end
-  let timeouts = timeouts + (tto gt 0.6)
-end
-* early quantization: the residue error when the next stage's comparators
-* are clocked (slew-done), against the 30 mV budget
-echo "early_q_mv = $&early_q_mv"
+set settle_mv = 0
+set early_q_mv = 0
+set settle2_mv = 0
+set early_q2_mv = 0
+set cm_sd_mv = 0
+set cm_req_mv = 0
+set ring_mv = 0
+set stage1_ns = 0
+set stage2_ns = 0
+set timeouts = 0
+set aperture_mv = 0
 
-* aperture: the stage-1 comparators are clocked by their own edge, not by
-* the top-plate switch, and at Nyquist the input moves 25 mV/ns
-meas tran ttfall when v(xs1a.TT)=0.6 fall=last
-meas tran ckrise when v(xs1a.CMPCK)=0.6 rise=last
-let aperture_ps = 1e12*abs(ckrise - ttfall)
-let aperture_mv = 25*abs(ckrise - ttfall)*1e9
-echo "aperture_ps = $&aperture_ps"
-echo "aperture_mv = $&aperture_mv"
-echo "settle_mv = $&settle_mv"
-echo "ring_mv = $&ring_mv"
-echo "slew_ns = $&slew_ns"
-echo "timeouts = $&timeouts"
+* differential inputs and the stage-1 residues they give: both ends, small
+* residues, and both sides of the +/-0.1 V code edges
+foreach input -0.39 -0.21 -0.12 -0.085 -0.003 0.015 0.085 0.115 0.39
+  alterparam vin = $input
+  alterparam hold2 = 0
+  reset
+  tran 0.1n 90n uic
+  let vref = 0.4
+  meas tran tclk when v(clk)=0.6 fall=1
+  let vdiff = v(inp) - v(inn)
+  let vd1 = v(op1) - v(on1)
+  let vc1 = 0.5*(v(op1) + v(on1)) - 0.6
+  let vd2 = v(op2) - v(on2)
+  let vc2 = 0.5*(v(op2) + v(on2)) - 0.6
+  meas tran tsd1 when v(sd1)=0.6 rise=1 from=$&tclk
+  meas tran treq1 when v(req1)=0.6 rise=1 from=$&tclk
+  meas tran ttop2 when v(xs2.TT)=0.6 fall=1 from=$&tclk
+  meas tran tsd2 when v(sd2)=0.6 rise=1 from=$&tclk
+  meas tran treq2 when v(req2)=0.6 rise=1 from=$&tclk
+  meas tran vi find vdiff at=$&treq1
+  meas tran d1h find v(xs1.DH) at=$&treq1
+  meas tran d1l find v(xs1.DL) at=$&treq1
+  meas tran r1req find vd1 at=$&treq1
+  meas tran r1sd find vd1 at=$&tsd1
+  meas tran c1sd find vc1 at=$&tsd1
+  meas tran c1req find vc1 at=$&treq1
+  meas tran r1top find vd1 at=$&ttop2
+  meas tran d2h find v(xs2.DH) at=$&treq2
+  meas tran d2l find v(xs2.DL) at=$&treq2
+  meas tran r2req find vd2 at=$&treq2
+  meas tran r2sd find vd2 at=$&tsd2
+  meas tran c2sd find vc2 at=$&tsd2
+  meas tran c2req find vc2 at=$&treq2
+  meas tran to1max max v(xs1.TO) from=$&tclk to=$&treq1
+  meas tran to2max max v(xs2.TO) from=$&treq1 to=$&treq2
+  meas tran ttfall when v(xs1.TT)=0.6 fall=1 from=$&tclk
+  meas tran ckrise when v(xs1.CMPCK)=0.6 rise=1 from=$&tclk
+  let dec1 = (d1h gt 0.6) + (d1l gt 0.6) - 1
+  let dec2 = (d2h gt 0.6) + (d2l gt 0.6) - 1
+  let ideal1 = 2*vi - dec1*vref
+  let ideal2 = 2*r1top - dec2*vref
+  let e1req = 1e3*abs(r1req - ideal1)
+  let e1sd = 1e3*abs(r1sd - ideal1)
+  let e2req = 1e3*abs(r2req - ideal2)
+  let e2sd = 1e3*abs(r2sd - ideal2)
+  let cmsd = 1e3*abs(c1sd)
+  if 1e3*abs(c2sd) gt cmsd
+    let cmsd = 1e3*abs(c2sd)
+  end
+  let cmreq = 1e3*abs(c1req)
+  if 1e3*abs(c2req) gt cmreq
+    let cmreq = 1e3*abs(c2req)
+  end
+  let t1 = 1e9*(treq1 - tclk)
+  let t2 = 1e9*(treq2 - treq1)
+  let to = $timeouts + (to1max gt 0.6) + (to2max gt 0.6)
+* The stage-1 comparators are clocked by their own edge, not by the
+* top-plate switch, and at Nyquist the input moves 25 mV/ns.
+  let aperture = 25e9*abs(ckrise - ttfall)
+  echo "vin $&vi: D1 $&dec1, residue $&r1req at request, $&r1sd at slew-done, ideal $&ideal1; D2 $&dec2, residue $&r2req, ideal $&ideal2; $&t1 ns, $&t2 ns"
+  if e1req gt $settle_mv
+    set settle_mv = "$&e1req"
+  end
+  if e1sd gt $early_q_mv
+    set early_q_mv = "$&e1sd"
+  end
+  if e2req gt $settle2_mv
+    set settle2_mv = "$&e2req"
+  end
+  if e2sd gt $early_q2_mv
+    set early_q2_mv = "$&e2sd"
+  end
+  if cmsd gt $cm_sd_mv
+    set cm_sd_mv = "$&cmsd"
+  end
+  if cmreq gt $cm_req_mv
+    set cm_req_mv = "$&cmreq"
+  end
+  if t1 gt $stage1_ns
+    set stage1_ns = "$&t1"
+  end
+  if t2 gt $stage2_ns
+    set stage2_ns = "$&t2"
+  end
+  if aperture gt $aperture_mv
+    set aperture_mv = "$&aperture"
+  end
+  set timeouts = "$&to"
+  destroy all
+end
+
+* stability: stage 1 held in amplification, large and small residue
+foreach input 0.39 -0.21
+  alterparam vin = $input
+  alterparam hold2 = 1.2
+  reset
+  tran 0.1n 90n uic
+  let vd1 = v(op1) - v(on1)
+  meas tran tsd1 when v(sd1)=0.6 rise=1 from=$&tclk
+  let tring = tsd1 + 18e-9
+  let tfinal = tsd1 + 20e-9
+  meas tran vmax max vd1 from=$&tring to=$&tfinal
+  meas tran vmin min vd1 from=$&tring to=$&tfinal
+  let ring = 1e3*(vmax - vmin)
+  if ring gt $ring_mv
+    set ring_mv = "$&ring"
+  end
+  destroy all
+end
+
+echo "settle_mv = $settle_mv"
+echo "early_q_mv = $early_q_mv"
+echo "settle2_mv = $settle2_mv"
+echo "early_q2_mv = $early_q2_mv"
+echo "cm_sd_mv = $cm_sd_mv"
+echo "cm_req_mv = $cm_req_mv"
+echo "ring_mv = $ring_mv"
+echo "stage1_ns = $stage1_ns"
+echo "stage2_ns = $stage2_ns"
+echo "timeouts = $timeouts"
+echo "aperture_mv = $aperture_mv"
 .endc
 
 .end

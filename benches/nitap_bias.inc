@@ -1,0 +1,30 @@
+* ------------------------------------------------------------------------------
+* nitap_bias.inc    references, dead-zone bias and CM_DC start value
+* ------------------------------------------------------------------------------
+
+* ==============================================================================
+* Bench values
+* ==============================================================================
+
+* The dead-zone bias tracks the supply, one pair at every corner.
+.param dz    = {max(0.01, 0.01 + 0.4*(1.2 - vdd))}
+* Converged CM_DC follows the first inverter's trip point.
+.param cmdc0 = {0.558 + 0.4*(vdd - 1.2)}
+
+* ==============================================================================
+* Sources
+* ==============================================================================
+
+* Reference buffers are represented by their output resistance.
+vrefp  refp_s 0 0.8
+vrefn  refn_s 0 0.4
+vcm    cm_s   0 0.6
+vdzp   dzp_s  0 {vdd/2 - dz}
+vdzn   dzn_s  0 {vdd/2 + dz}
+rrefp  refp_s refp 20
+rrefn  refn_s refn 20
+rcm    cm_s   cm   20
+rdzp   dzp_s  dzp  1k
+rdzn   dzn_s  dzn  1k
+cdzp   dzp    0    1p
+cdzn   dzn    0    1p
