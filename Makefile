@@ -8,7 +8,7 @@ NETLIST := build/netlist
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 PYTHON  ?= python3
 
-.PHONY: all deps netlists rtl test adc clean
+.PHONY: all deps netlists rtl test adc pilot sweep noise clean
 all: netlists rtl
 
 # ==============================================================================
@@ -73,3 +73,21 @@ build/ctrl_tb.vvp: tb/nitap_ctrl_tb.sv rtl/nitap_ctrl.sv
 build/ctrl_reset.vvp: tb/nitap_ctrl_reset_tb.sv rtl/nitap_ctrl.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# ==============================================================================
+# Design studies, no row
+# ==============================================================================
+
+CORNER ?= tt
+
+# Four conversions of the whole converter: CPU seconds, time points and
+# iterations from ngspice's resource report, the go or no-go before any
+# long whole-converter run.
+pilot: all
+	signoff sim benches/studies.toml adc_pilot --corner $(CORNER) --out build/studies/pilot_$(CORNER)
+
+sweep: all
+	signoff sim benches/studies.toml stage1_sweep --corner $(CORNER) --out build/studies/sweep_$(CORNER)
+
+noise: all
+	signoff sim benches/studies.toml stage1_noise --corner $(CORNER) --out build/studies/noise_$(CORNER)

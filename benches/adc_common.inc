@@ -2,8 +2,10 @@
 * adc_common.inc    converter test fixture shared by the whole-converter decks
 * ------------------------------------------------------------------------------
 
-* KLU takes about a tenth off a conversion's CPU time.
-.option klu
+* KLU takes about a tenth off a conversion's CPU time. Gear at reltol 1e-3
+* gave the same codes and stage-1 residues within 2 mV as reltol 1e-4 in a
+* 4-conversion pilot, at less than half the time points.
+.option klu method=gear reltol=1e-3
 
 * ==============================================================================
 * Supplies, references and bias
@@ -18,8 +20,16 @@ vddd   vddd   0 {vddd}
 * Clock, input and mode pins
 * ==============================================================================
 
-* CLK falls at 60 ns + k * 50 ns, the sampling instants.
-vclk   clk_s  0 pulse({vddd} 0 60n 50p 50p 24.95n 50n)
+* CLK falls at 60 ns + k * 50 ns, the sampling instants. The clock is born
+* digital and reaches the control block as an event, so no analog crossing
+* feeds d_cosim at the edge: a step that ngspice rejects after such a
+* crossing sends the Icarus shim back in time, which it cannot do. The
+* macro's CLK pin gets the same clock through a driver with real edges.
+vclkctl clkctl 0 0
+aclk   clkctl d_clk clockgen
+.model clockgen d_osc(cntl_array=[-1 1] freq_array=[20e6 20e6] duty_cycle=0.5
++                     init_phase=288 rise_delay=1p fall_delay=1p)
+aclkdrv [d_clk] [clk_s] to_analog
 rclk   clk_s  clk  50
 vdmode dmode_s 0 {vdd}
 rdmode dmode_s dmode 1k
@@ -50,10 +60,10 @@ xadc inp inn refp refn cm dzp dzn clk dmode aen rst coarse
 * Before the control block's first clock edge its outputs are unknown, and
 * the bridge drives them high, so RST holds every stage idle. At mid-rail
 * the whole macro thrashes for 60 ns and costs several minutes of CPU.
-atologic [clk en qh6 qh5 qh4 qh3 qh2 qh1 ql6 ql5 ql4 ql3 ql2 ql1
+atologic [en qh6 qh5 qh4 qh3 qh2 qh1 ql6 ql5 ql4 ql3 ql2 ql1
 +        qto6 qto5 qto4 qto3 qto2 qto1 qsd6 qsd5 qsd4 qsd3 qsd2 qsd1
 +        idle6 idle5 idle4 idle3 idle2 idle1 ft2 ft1 ft0 eoc]
-+       [d_clk d_en d_h6 d_h5 d_h4 d_h3 d_h2 d_h1 d_l6 d_l5 d_l4 d_l3 d_l2 d_l1
++       [d_en d_h6 d_h5 d_h4 d_h3 d_h2 d_h1 d_l6 d_l5 d_l4 d_l3 d_l2 d_l1
 +        d_to6 d_to5 d_to4 d_to3 d_to2 d_to1 d_sd6 d_sd5 d_sd4 d_sd3 d_sd2 d_sd1
 +        d_idle6 d_idle5 d_idle4 d_idle3 d_idle2 d_idle1 d_ft2 d_ft1 d_ft0 d_eoc] to_logic
 actrl  [d_clk d_en d_h6 d_h5 d_h4 d_h3 d_h2 d_h1 d_l6 d_l5 d_l4 d_l3 d_l2 d_l1

@@ -42,6 +42,12 @@ ven en 0 pwl(0 0 80n 0 80.1n {vddd})
 
 .save v(code) v(dvalid) v(late) v(idle6) v(clk) v(vdd) i(vdda) i(vrefp) i(vrefn) i(vcm)
 +     i(vdzp) i(vdzn)
++     v(xadc.O1P) v(xadc.O1N) v(xadc.S1) v(xadc.R1) v(xadc.xs1.TO)
++     v(xadc.O2P) v(xadc.O2N) v(xadc.S2) v(xadc.R2) v(xadc.xs2.TO)
++     v(xadc.O3P) v(xadc.O3N) v(xadc.S3) v(xadc.R3) v(xadc.xs3.TO)
++     v(xadc.O4P) v(xadc.O4N) v(xadc.S4) v(xadc.R4) v(xadc.xs4.TO)
++     v(xadc.O5P) v(xadc.O5N) v(xadc.S5) v(xadc.R5) v(xadc.xs5.TO)
++     v(xadc.O6P) v(xadc.O6N) v(xadc.S6) v(xadc.R6) v(xadc.xs6.TO)
 
 * ==============================================================================
 * Run and record
@@ -51,6 +57,18 @@ ven en 0 pwl(0 0 80n 0 80.1n {vddd})
 set num_threads=1
 tran 0.5n 0.957u uic
 rusage all
+
+* every stage's outputs, slew-done, request and timeout, for the per-stage
+* common-mode and handshake figures of scripts/stage_stats.py
+set wr_singlescale
+set wr_vecnames
+wrdata stages.txt v(vdd)
++ v(xadc.O1P) v(xadc.O1N) v(xadc.S1) v(xadc.R1) v(xadc.xs1.TO)
++ v(xadc.O2P) v(xadc.O2N) v(xadc.S2) v(xadc.R2) v(xadc.xs2.TO)
++ v(xadc.O3P) v(xadc.O3N) v(xadc.S3) v(xadc.R3) v(xadc.xs3.TO)
++ v(xadc.O4P) v(xadc.O4N) v(xadc.S4) v(xadc.R4) v(xadc.xs4.TO)
++ v(xadc.O5P) v(xadc.O5N) v(xadc.S5) v(xadc.R5) v(xadc.xs5.TO)
++ v(xadc.O6P) v(xadc.O6N) v(xadc.S6) v(xadc.R6) v(xadc.xs6.TO)
 
 * one record line a conversion, read mid-period
 echo "# time_ns code dvalid late" > codes.txt

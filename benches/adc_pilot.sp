@@ -35,7 +35,11 @@ ven en 0 pwl(0 0 80n 0 80.1n {vddd})
 * of a conversion.
 .control
 set num_threads=1
+stop when time > 310n
 tran 0.5n 510n uic
+rusage time totiter traniter tranpoints
+delete all
+resume
 rusage time totiter traniter tranpoints
 .endc
 

@@ -173,6 +173,7 @@ foreach input 0.39 -0.21
   reset
   tran 0.1n 90n uic
   let vd1 = v(op1) - v(on1)
+  meas tran tclk when v(clk)=0.6 fall=1
   meas tran tsd1 when v(sd1)=0.6 rise=1 from=$&tclk
   let tring = tsd1 + 18e-9
   let tfinal = tsd1 + 20e-9

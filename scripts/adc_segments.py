@@ -16,6 +16,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import fft  # noqa: E402
+import stage_stats  # noqa: E402
 
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                     r"interrupted due to error", re.M)
@@ -96,6 +97,10 @@ def main(argv=None):
     parser.add_argument("--fs", type=float, default=20e6)
     parser.add_argument("--ctrl", default="ctrl_fast.vvp", help="Icarus model in build/")
     parser.add_argument("--plot", help="spectrum PNG")
+    parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) // 2),
+                        help="ngspice processes at once, half the cores unless given")
+    parser.add_argument("--stats-from-ns", type=float, required=True,
+                        help="start of the per-stage common-mode and handshake figures")
     args = parser.parse_args(argv)
     try:
         if args.samples % args.segments:
@@ -105,7 +110,7 @@ def main(argv=None):
         root = pathlib.Path.cwd()
         template = (root / args.deck).read_text()
         per = args.samples // args.segments
-        runs = []
+        folders = []
         for index in range(args.segments):
             where = folder / f"segment{index}"
             where.mkdir(parents=True, exist_ok=True)
@@ -114,26 +119,38 @@ def main(argv=None):
                 link.symlink_to(root / "build" / args.ctrl)
             deck = segment_deck(template, root, header, netlist, index * per / args.fs, args.ctrl.lower(), index + 1)
             (where / "run.sp").write_text(deck)
-            log = open(where / "run.log", "w")
-            runs.append((where, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=where, stdout=log,
-                                                      stderr=subprocess.STDOUT)))
-        figures = {}
-        for where, log, process in runs:
+            folders.append(where)
+
+        # never more ngspice processes than the jobs allowed
+        waiting, running, figures = list(folders), [], {}
+        while waiting or running:
+            while waiting and len(running) < args.jobs:
+                where = waiting.pop(0)
+                log = open(where / "run.log", "w")
+                running.append((where, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=where, stdout=log,
+                                                             stderr=subprocess.STDOUT)))
+            where, log, process = running.pop(0)
             process.wait()
             log.close()
             text = (where / "run.log").read_text(errors="replace")
             bad = ERRORS.search(text)
             if process.returncode or bad:
+                for _, other_log, other in running:
+                    other.kill()
+                    other_log.close()
                 raise SegmentError(f"{where}/run.log: ngspice failed ({bad.group(0) if bad else process.returncode})")
             for name, value in FIGURE.findall(text):
                 figures.setdefault(name, []).append(value)
+        runs = [(where, None, None) for where in folders]
         segments = [read_segment(where / "codes.txt") for where, _, _ in runs]
+        stages = stage_stats.merge([stage_stats.stage_figures(stage_stats.read_waves(where / "stages.txt"),
+                                                              args.stats_from_ns * 1e-9) for where, _, _ in runs])
         joined = join(segments, per)
         with open(folder / "codes.txt", "w") as stream:
             stream.write("# time_ns code dvalid late (joined segments)\n")
             for index, (_, code, dvalid, late) in enumerate(joined):
                 stream.write(f"{index * 1e9 / args.fs:.1f} {code} {dvalid} {late}\n")
-    except (KeyError, OSError, SegmentError) as error:
+    except (KeyError, OSError, SegmentError, stage_stats.StatsError) as error:
         print(f"adc_segments: {error}", file=sys.stderr)
         return 1
     for name in ("p_mw",):
@@ -143,6 +160,7 @@ def main(argv=None):
     for name in ("late_events", "stage6_idle"):
         if name in figures:
             print(f"{name} = {sum(float(value) for value in figures[name]):.6g}")
+    print(stage_stats.report(stages))
     command = ["--record", str(folder / "codes.txt"), "--samples", str(args.samples), "--cycles", str(args.cycles)]
     if args.plot:
         command += ["--plot", args.plot]

@@ -73,6 +73,6 @@ def test_deck_shift_seed_and_model_path():
 def test_main_fails_without_signoff_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     status = adc_segments.main(["--deck", "benches/adc_fs4.sp", "--segments", "4", "--samples", "64",
-                                "--cycles", "15"])
+                                "--cycles", "15", "--stats-from-ns", "0"])
     assert status == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
