@@ -10,8 +10,8 @@
 * Drawn core
 * ==============================================================================
 
-* The CMFB senses on ACKI, once the next stage holds the residue, because
-* its comparator kicks the outputs.
+* The CMFB senses on ACKI, which the next stage raises only once its top
+* plate and input switches have opened, so the kick is never sampled.
 xcore IP IN OP ON VCM VREFP VREFN VDZP VDZN DMODE TT TTB TI TIB AMP AMPB
 +     SHI SHIB SMID SMIDB SLO SLOB COARSE ACKI SD REQ TO SDF VDD VSS nitap_core
 
@@ -28,8 +28,10 @@ xcmpl IP IN T55 T65 CMPCK DL DLB VALL VDD VSS nitap_sarm
 * Control
 * ==============================================================================
 
-* READY is tied high because the decision always precedes the request.
-xctl  REQI ACKI VDD RST DH DHB DL DLB TO SD REQ ACKO TT TTB TI TIB
+* Amplification waits for both comparators' VALID, because after a timeout
+* in the previous stage the request can come before they have resolved.
+* The register takes the detector's own flag SDF, not SD.
+xctl  REQI ACKI VALH VALL RST DH DHB DL DLB TO SDF REQ ACKO TT TTB TI TIB
 +     AMP AMPB SHI SHIB SMID SMIDB SLO SLOB IDLE QH QL QTO QSD VDD VSS
 +     nitap_stgctl
 

@@ -38,27 +38,27 @@ xmdac  IP IN XP XN OP ON VTOP VCM VREFP VREFN TT TTB TI TIB AMP AMPB
 
 xampp  XP OP A B AMP AMPB VDZP VDZN VCM VDD VSS nitap_ringamp
 xampn  XN ON C D AMP AMPB VDZP VDZN VCM VDD VSS nitap_ringamp
-* The CMFB senses on ACKI, once stage 2 holds the residue, because its
-* comparator kicks the outputs.
-xcmfb  OP ON VCM VTOP AMP AMPB ACKI COARSE VDD VSS nitap_cmfb
+* The CMFB senses on ACKI, which stage 2 raises only once its top plate
+* and input switches have opened, so the kick is never sampled.
+xcmfb  OP ON VCM VREFP VREFN TT TTB AMP ACKI COARSE VTOP VDD VSS nitap_cmfb
 xdone  A B C D AMP DMODE SD REQ TO SDF VDD VSS nitap_slewdone
 
 * ==============================================================================
 * Sub-ADC
 * ==============================================================================
 
-* Stage 1 quantizes the live input when its own sample is taken: the
-* comparator clock and the top-plate switch both follow SAMPLED.
+* Stage 1 quantizes the live input when its own sample is taken. SAMPLED
+* follows the top-plate and input switches by one gate, and the comparator
+* clock follows SAMPLED.
 xckbuf CMPCK SAMPLED     VDD VSS sg13g2_buf_2
 xcmph  VINP VINN T65 T55 CMPCK DH DHB VALH VDD VSS nitap_sarm
 xcmpl  VINP VINN T55 T65 CMPCK DL DLB VALL VDD VSS nitap_sarm
-xready READY VALH VALL   VDD VSS sg13g2_and2_1
 
 * ==============================================================================
 * Control
 * ==============================================================================
 
-xctl   REQI ACKI READY RST DH DHB DL DLB TO SD REQ SAMPLED TT TTB TI TIB
+xctl   REQI ACKI VALH VALL RST DH DHB DL DLB TO SDF REQ SAMPLED TT TTB TI TIB
 +      AMP AMPB SHI SHIB SMID SMIDB SLO SLOB IDLE QH QL QTO QSD VDD VSS
 +      nitap_stgctl
 

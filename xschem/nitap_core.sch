@@ -10,8 +10,8 @@ E {}
 T {nitap_core    MDAC, ring amplifiers, CMFB and slew-done of stages 2 to 6} 0 -700 0 0 0.4 0.4 {}
 T {One ring amplifier a side. A/B come from the P side and C/D from the N side, so the detector sees AB'CD' only
 once both amplifiers sit in their dead zones.} 0 -650 0 0 0.2 0.2 {}
-T {The CMFB senses on SNS, the next stage's acknowledge. Its comparator kicks OP and ON by several mV, so it decides
-only once the residue has been taken. Its CM_DC node (VTOP) is the top-plate reset level.} 0 -600 0 0 0.2 0.2 {}
+T {The CMFB senses on SNS, the next stage's acknowledge, which rises only after that stage's top plate and input
+switches have opened, so the comparator's kick is never sampled. Its CM_DC node (VTOP) is the top-plate reset level.} 0 -600 0 0 0.2 0.2 {}
 T {Wire loads (estimates until drawn): 3 fF on each top plate, 10 fF on each output (run to the next stage),
 2 fF on each of A, B, C and D, 2 fF on VTOP.} 0 -570 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 0 -900 0 0 {name=p1 lab=IP}
@@ -101,13 +101,16 @@ C {nitap_cmfb.sym} 1200 0 0 0 {name=xcmfb}
 C {devices/lab_pin.sym} 1060 -120 0 0 {name=lc1 lab=OP}
 C {devices/lab_pin.sym} 1060 -100 0 0 {name=lc2 lab=ON}
 C {devices/lab_pin.sym} 1060 -80 0 0 {name=lc3 lab=VCM}
-C {devices/lab_pin.sym} 1340 -120 0 1 {name=lc4 lab=VTOP}
-C {devices/lab_pin.sym} 1060 -40 0 0 {name=lc5 lab=AMP}
-C {devices/lab_pin.sym} 1060 -20 0 0 {name=lc6 lab=AMPB}
-C {devices/lab_pin.sym} 1060 0 0 0 {name=lc7 lab=SNS}
-C {devices/lab_pin.sym} 1060 20 0 0 {name=lc8 lab=COARSE}
-C {devices/lab_pin.sym} 1060 100 0 0 {name=lc9 lab=VDD}
-C {devices/lab_pin.sym} 1060 120 0 0 {name=lc10 lab=VSS}
+C {devices/lab_pin.sym} 1060 -60 0 0 {name=lc4 lab=VREFP}
+C {devices/lab_pin.sym} 1060 -40 0 0 {name=lc5 lab=VREFN}
+C {devices/lab_pin.sym} 1060 -20 0 0 {name=lc6 lab=TT}
+C {devices/lab_pin.sym} 1060 0 0 0 {name=lc7 lab=TTB}
+C {devices/lab_pin.sym} 1060 20 0 0 {name=lc8 lab=AMP}
+C {devices/lab_pin.sym} 1060 40 0 0 {name=lc9 lab=SNS}
+C {devices/lab_pin.sym} 1060 60 0 0 {name=lc10 lab=COARSE}
+C {devices/lab_pin.sym} 1340 -120 0 1 {name=lc11 lab=VTOP}
+C {devices/lab_pin.sym} 1060 100 0 0 {name=lc12 lab=VDD}
+C {devices/lab_pin.sym} 1060 120 0 0 {name=lc13 lab=VSS}
 
 C {nitap_slewdone.sym} 1200 400 0 0 {name=xdone}
 C {devices/lab_pin.sym} 1060 280 0 0 {name=ls1 lab=A}

@@ -11,6 +11,10 @@ T {Unit cap_cmim 6.27 x 6.27 um is 60.0 fF with the kit's edge term.} 0 -900 0 0
 T {Input gates (3u/6u) pass the previous residue, which sits near mid-supply, where a
 1u/1u transmission gate is about 50 kohm at ss_cold. This gate gives a time constant near 0.5 ns with 60 fF there.} 0 -840 0 0 0.3 0.3 {}
 T {Flip and VCM gates are half the stage-1 size for half the capacitance.} 0 -780 0 0 0.3 0.3 {}
+T {Common-mode capacitors Cc, 20 fF (C/3) from each output to both summing nodes. The direct and
+cross-coupled pairs cancel for the differential signal, so they add feedback for the common mode only:
+common-mode gain 2C/(C + 2Cc) = 1.2, differential feedback factor about 0.35 (0.45 without them).
+C/3 rather than C/2 keeps the stage inside its time budget, and 1.2 to the fifth is 2.5 over five stages.} 0 -740 0 0 0.3 0.3 {}
 
 C {ipin.sym} 0 -600 0 0 {name=p1 lab=IP}
 C {ipin.sym} 0 -580 0 0 {name=p2 lab=IN}
@@ -246,3 +250,18 @@ C {lab_pin.sym} 3000 -230 0 0 {name=l146 lab=VSS}
 C {capa.sym} 3100 -260 0 0 {name=C14 m=1 value=8f}
 C {lab_pin.sym} 3100 -290 0 0 {name=l147 lab=ON}
 C {lab_pin.sym} 3100 -230 0 0 {name=l148 lab=VSS}
+
+T {Common-mode feedback} 200 -100 0 0 0.3 0.3 {}
+T {3.62 x 3.62 um, 20 fF each, separate instances for matching} 200 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C15 model=cap_cmim w=3.62e-6 l=3.62e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 -30 0 0 {name=l149 lab=XP}
+C {lab_pin.sym} 200 30 0 0 {name=l150 lab=OP}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C16 model=cap_cmim w=3.62e-6 l=3.62e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -30 0 0 {name=l151 lab=XP}
+C {lab_pin.sym} 300 30 0 0 {name=l152 lab=ON}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C17 model=cap_cmim w=3.62e-6 l=3.62e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 0 {name=l153 lab=XN}
+C {lab_pin.sym} 400 30 0 0 {name=l154 lab=ON}
+C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=C18 model=cap_cmim w=3.62e-6 l=3.62e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 -30 0 0 {name=l155 lab=XN}
+C {lab_pin.sym} 500 30 0 0 {name=l156 lab=OP}

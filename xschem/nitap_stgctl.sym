@@ -9,15 +9,16 @@ S {}
 E {}
 B 5 -102.5 -222.5 -97.5 -217.5 {name=REQI dir=in}
 B 5 -102.5 -202.5 -97.5 -197.5 {name=ACKI dir=in}
-B 5 -102.5 -182.5 -97.5 -177.5 {name=READY dir=in}
-B 5 -102.5 -162.5 -97.5 -157.5 {name=RST dir=in}
-B 5 -102.5 -142.5 -97.5 -137.5 {name=DH dir=in}
-B 5 -102.5 -122.5 -97.5 -117.5 {name=DHB dir=in}
-B 5 -102.5 -102.5 -97.5 -97.5 {name=DL dir=in}
-B 5 -102.5 -82.5 -97.5 -77.5 {name=DLB dir=in}
-B 5 -102.5 -62.5 -97.5 -57.5 {name=TOI dir=in}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=SDI dir=in}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=REQO dir=in}
+B 5 -102.5 -182.5 -97.5 -177.5 {name=VALH dir=in}
+B 5 -102.5 -162.5 -97.5 -157.5 {name=VALL dir=in}
+B 5 -102.5 -142.5 -97.5 -137.5 {name=RST dir=in}
+B 5 -102.5 -122.5 -97.5 -117.5 {name=DH dir=in}
+B 5 -102.5 -102.5 -97.5 -97.5 {name=DHB dir=in}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=DL dir=in}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=DLB dir=in}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=TOI dir=in}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=SDI dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=REQO dir=in}
 B 5 97.5 -222.5 102.5 -217.5 {name=ACKO dir=out}
 B 5 97.5 -202.5 102.5 -197.5 {name=TT dir=out}
 B 5 97.5 -182.5 102.5 -177.5 {name=TTB dir=out}
