@@ -65,7 +65,8 @@ Xran  xn on c d amp ampb vdzp vdzn vcm vdd 0 nitap_ringamp
 Xcmfb op on vcm vrefp vrefn tt ttb amp req coarse vtop vdd 0 nitap_cmfb
 Xsd   a b c d amp vdd sd req to sdf vdd 0 nitap_slewdone
 Csd   sd     0     30f
-Vt2   vt2    0     0.55
+Vt2   vt20   0     0.55
+Rt2   vt20   vt2   {rsrc}
 Xload op on x2p x2n o2p o2n vt2 vcm vrefp vrefn vdd 0 vdd 0 0 vdd
 +     0 vdd 0 vdd 0 vdd vdd 0 nitap_mdac
 

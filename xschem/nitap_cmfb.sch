@@ -16,7 +16,9 @@ input switches have opened and before TT resets these outputs. A high common mod
 C_small to VREFP. C_small is shared with CM_DC (VTOP) once AMP and SNS are both low, which raises CM_DC and
 lowers the output common mode of the next amplification.} 0 -1780 0 0 0.3 0.3 {}
 T {C_small swings between VREFP and VREFN rather than the rails, so one fine step is about 10 fF x 0.2 V on 2 pF,
-1 mV of CM_DC and 1.5 to 2 mV of output common mode. COARSE adds 200 fF for the wake.} 0 -1660 0 0 0.3 0.3 {}
+1 mV of CM_DC and 1.5 to 2 mV of output common mode. During the wake COARSE adds 120 fF, which is charged to
+the rails for a step about fifty times larger. Both ends of C_small are then driven for a few ns a cycle, which
+only the wake pays for.} 0 -1660 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -1600 0 0 {name=p1 lab=OP}
 C {ipin.sym} -400 -1580 0 0 {name=p2 lab=ON}
 C {ipin.sym} -400 -1560 0 0 {name=p3 lab=VCM}
@@ -198,43 +200,54 @@ C {lab_pin.sym} 80 -500 0 0 {name=l119 lab=COARSE}
 C {lab_pin.sym} 120 -530 0 0 {name=l120 lab=COARSEB}
 C {lab_pin.sym} 120 -470 0 0 {name=l121 lab=VSS}
 C {lab_pin.sym} 120 -500 0 0 {name=l122 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -500 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -500 0 0 {name=l123 lab=COARSE}
-C {lab_pin.sym} 220 -530 0 0 {name=l124 lab=CS}
-C {lab_pin.sym} 220 -470 0 0 {name=l125 lab=CC}
-C {lab_pin.sym} 220 -500 0 0 {name=l126 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 -500 0 0 {name=l127 lab=COARSEB}
-C {lab_pin.sym} 320 -470 0 0 {name=l128 lab=CS}
-C {lab_pin.sym} 320 -530 0 0 {name=l129 lab=CC}
-C {lab_pin.sym} 320 -500 0 0 {name=l130 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -500 0 0 {name=l123 lab=OL}
+C {lab_pin.sym} 220 -470 0 0 {name=l124 lab=CC}
+C {lab_pin.sym} 220 -530 0 0 {name=l125 lab=VDD}
+C {lab_pin.sym} 220 -500 0 0 {name=l126 lab=VDD}
+T {the coarse step charges CC to the rails} 180 -455 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -500 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 -500 0 0 {name=l127 lab=ORB}
+C {lab_pin.sym} 320 -530 0 0 {name=l128 lab=CC}
+C {lab_pin.sym} 320 -470 0 0 {name=l129 lab=VSS}
+C {lab_pin.sym} 320 -500 0 0 {name=l130 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -500 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -500 0 0 {name=l131 lab=COARSE}
+C {lab_pin.sym} 420 -530 0 0 {name=l132 lab=CS}
+C {lab_pin.sym} 420 -470 0 0 {name=l133 lab=CC}
+C {lab_pin.sym} 420 -500 0 0 {name=l134 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 -500 0 0 {name=l135 lab=COARSEB}
+C {lab_pin.sym} 520 -470 0 0 {name=l136 lab=CS}
+C {lab_pin.sym} 520 -530 0 0 {name=l137 lab=CC}
+C {lab_pin.sym} 520 -500 0 0 {name=l138 lab=VDD}
 T {C_small, coarse C_small and C_big} 0 -410 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -340 0 0 {name=C4 model=cap_cmim w=1.75e-6 l=1.75e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -370 0 0 {name=l131 lab=CS}
-C {lab_pin.sym} 0 -310 0 0 {name=l132 lab=VSS}
+C {lab_pin.sym} 0 -370 0 0 {name=l139 lab=CS}
+C {lab_pin.sym} 0 -310 0 0 {name=l140 lab=VSS}
 T {5 fF} -20 -295 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cmim.sym} 100 -340 0 0 {name=C5 model=cap_cmim w=11.45e-6 l=11.45e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 100 -370 0 0 {name=l133 lab=CC}
-C {lab_pin.sym} 100 -310 0 0 {name=l134 lab=VSS}
-T {200 fF} 80 -295 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 100 -340 0 0 {name=C5 model=cap_cmim w=8.9e-6 l=8.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 -370 0 0 {name=l141 lab=CC}
+C {lab_pin.sym} 100 -310 0 0 {name=l142 lab=VSS}
+T {120 fF} 80 -295 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} 200 -340 0 0 {name=C3 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 -370 0 0 {name=l135 lab=VTOP}
-C {lab_pin.sym} 200 -310 0 0 {name=l136 lab=VSS}
+C {lab_pin.sym} 200 -370 0 0 {name=l143 lab=VTOP}
+C {lab_pin.sym} 200 -310 0 0 {name=l144 lab=VSS}
 T {2 pF} 180 -295 0 0 0.12 0.12 {}
 T {Wire estimates} 0 -250 0 0 0.3 0.3 {}
 C {capa.sym} 0 -180 0 0 {name=C7 m=1 value=10f device="wire estimate"}
-C {lab_pin.sym} 0 -210 0 0 {name=l137 lab=VTOP}
-C {lab_pin.sym} 0 -150 0 0 {name=l138 lab=VSS}
+C {lab_pin.sym} 0 -210 0 0 {name=l145 lab=VTOP}
+C {lab_pin.sym} 0 -150 0 0 {name=l146 lab=VSS}
 T {wire estimate} -20 -135 0 0 0.12 0.12 {}
 C {capa.sym} 100 -180 0 0 {name=C8 m=1 value=1f device="wire estimate"}
-C {lab_pin.sym} 100 -210 0 0 {name=l139 lab=G}
-C {lab_pin.sym} 100 -150 0 0 {name=l140 lab=VSS}
+C {lab_pin.sym} 100 -210 0 0 {name=l147 lab=G}
+C {lab_pin.sym} 100 -150 0 0 {name=l148 lab=VSS}
 T {wire estimate} 80 -135 0 0 0.12 0.12 {}
 C {capa.sym} 200 -180 0 0 {name=C9 m=1 value=1f device="wire estimate"}
-C {lab_pin.sym} 200 -210 0 0 {name=l141 lab=GR}
-C {lab_pin.sym} 200 -150 0 0 {name=l142 lab=VSS}
+C {lab_pin.sym} 200 -210 0 0 {name=l149 lab=GR}
+C {lab_pin.sym} 200 -150 0 0 {name=l150 lab=VSS}
 T {wire estimate} 180 -135 0 0 0.12 0.12 {}
 C {capa.sym} 300 -180 0 0 {name=C10 m=1 value=2f device="wire estimate"}
-C {lab_pin.sym} 300 -210 0 0 {name=l143 lab=CS}
-C {lab_pin.sym} 300 -150 0 0 {name=l144 lab=VSS}
+C {lab_pin.sym} 300 -210 0 0 {name=l151 lab=CS}
+C {lab_pin.sym} 300 -150 0 0 {name=l152 lab=VSS}
 T {wire estimate} 280 -135 0 0 0.12 0.12 {}
