@@ -52,7 +52,8 @@ xs3 op2 on2 op3 on3 req2 ack3 0 sd2 sd3 req3 t65 t55 cm refp refn dzp dzn vdd vd
 * output common-mode step is read at the request, with no CMFB update in
 * between, and is ideally 2C/(C + 2Cc) x 20 mV = 24 mV. cm_sd_mv and
 * cm_req_mv are the larger output common-mode errors of the two runs at
-* slew-done and at the request. cm_ring_mv is the peak-to-peak output common
+* slew-done and at the request. CM_DC stays at its bench start value, so
+* both include the static error that the CMFB trims in operation. cm_ring_mv is the peak-to-peak output common
 * mode over the last 2 ns of 20 ns after slew-done.
 .control
 set num_threads=1
