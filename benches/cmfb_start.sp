@@ -58,17 +58,18 @@ Xarr  ip in xp xn op on vtop vcm vrefp vrefn tt ttb ti tib amp ampb
 +     0 vdd smid smidb 0 vdd vdd 0 nitap_mdac
 Xrap  xp op a b amp ampb vdzp vdzn vcm vdd 0 nitap_ringamp
 Xran  xn on c d amp ampb vdzp vdzn vcm vdd 0 nitap_ringamp
-Xcmfb op on vcm vtop amp ampb req coarse vdd 0 nitap_cmfb
+Xcmfb op on vcm vrefp vrefn tt ttb amp req coarse vtop vdd 0 nitap_cmfb
 Xsd   a b c d amp vdd sd req to sdf vdd 0 nitap_slewdone
 Csd   sd     0     30f
-Vt2   vt2    0     0.55
+Vt2   vt20   0     0.55
+Rt2   vt20   vt2   {rsrc}
 Xload op on x2p x2n o2p o2n vt2 vcm vrefp vrefn vdd 0 vdd 0 0 vdd
 +     0 vdd 0 vdd 0 vdd vdd 0 nitap_mdac
 
 * CM_DC starts at VDD with both outputs at VSS. At tt a start from VSS gave the
 * same figure (824 ns), and with an earlier, smaller coarse step the VDD start
 * was three cycles slower, so the VDD start is the one kept.
-.ic v(vtop)={vdd} v(xp)={vdd} v(xn)={vdd} v(op)=0 v(on)=0
+.ic v(vtop)={vdd} v(xcmfb.xc3.1)={vdd} v(xp)={vdd} v(xn)={vdd} v(op)=0 v(on)=0
 
 .options method=gear reltol=1e-4
 .save v(op) v(on) v(req)
