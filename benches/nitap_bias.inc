@@ -6,8 +6,10 @@
 * Bench values
 * ==============================================================================
 
-* The dead-zone bias tracks the supply, one pair at every corner.
-.param dz    = {max(0.01, 0.01 + 0.4*(1.2 - vdd))}
+* The dead-zone bias sets the weak-inversion current of the ring amplifier's
+* output devices at balance, about 3 uA at tt and ff_hot and 0.5 uA at
+* ss_cold, one pair at every corner.
+.param dz    = {0.2 + 1.25*(vdd - 1.2) + 3.5*(vdd - 1.2)*(vdd - 1.2)}
 * Converged CM_DC follows the first inverter's trip point.
 .param cmdc0 = {0.558 + 0.4*(vdd - 1.2)}
 

@@ -12,8 +12,7 @@ loaded by a cap_cmim. The rising edge is slow and tracks MOS speed. The falling 
 so every line is clear within a few hundred ps after AMP falls.} 0 -1200 0 0 0.3 0.3 {}
 T {The timeout line starts from the fixed-delay tap, so timeout = fixed delay + second line.} 0 -1120 0 0 0.3 0.3 {}
 T {Measured at tt / ss_cold / ff_hot with 30 fF on SD: fixed delay 1.66 / 2.54 / 1.30 ns,
-timeout 3.35 / 5.00 / 2.75 ns, t_d2 2.06 / 3.02 / 1.71 ns. With the detector true from the
-start, SD rises 0.61 / 0.94 / 0.45 ns after AMP (t_d1 plus the latch).} 0 -1080 0 0 0.3 0.3 {}
+timeout 3.35 / 5.00 / 2.75 ns, t_d2 2.06 / 3.02 / 1.71 ns.} 0 -1080 0 0 0.3 0.3 {}
 
 C {ipin.sym} 0 -1000 0 0 {name=p1 lab=A}
 C {ipin.sym} 0 -980 0 0 {name=p2 lab=B}
@@ -29,29 +28,29 @@ C {iopin.sym} 0 -800 0 0 {name=p11 lab=VDD}
 C {iopin.sym} 0 -780 0 0 {name=p12 lab=VSS}
 
 T {Detector AB'CD'} 200 -1000 0 0 0.3 0.3 {}
-T {Small gates on A to D, about 2 fF on each ring-amplifier inner node} 200 -980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -900 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 -900 0 0 {name=l1 lab=B}
+T {B and D drive replicas of the output NMOS against a long PMOS load: B reads low while the output NMOS carries less than about 10 uA} 200 -980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -900 0 0 {name=M1 l=0.7u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -900 0 0 {name=l1 lab=VSS}
 C {lab_pin.sym} 220 -930 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 220 -870 0 0 {name=l3 lab=BB}
 C {lab_pin.sym} 220 -900 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -800 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -800 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -800 0 0 {name=l5 lab=B}
 C {lab_pin.sym} 220 -830 0 0 {name=l6 lab=BB}
 C {lab_pin.sym} 220 -770 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 220 -800 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -900 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 -900 0 0 {name=l9 lab=D}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -900 0 0 {name=M3 l=0.7u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -900 0 0 {name=l9 lab=VSS}
 C {lab_pin.sym} 320 -930 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 320 -870 0 0 {name=l11 lab=DB}
 C {lab_pin.sym} 320 -900 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -800 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -800 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -800 0 0 {name=l13 lab=D}
 C {lab_pin.sym} 320 -830 0 0 {name=l14 lab=DB}
 C {lab_pin.sym} 320 -770 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 320 -800 0 0 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -900 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 -900 0 0 {name=l17 lab=A}
+C {lab_pin.sym} 380 -900 0 0 {name=l17 lab=AH}
 C {lab_pin.sym} 420 -930 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} 420 -870 0 0 {name=l19 lab=DETB}
 C {lab_pin.sym} 420 -900 0 0 {name=l20 lab=VDD}
@@ -61,7 +60,7 @@ C {lab_pin.sym} 520 -930 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 520 -870 0 0 {name=l23 lab=DETB}
 C {lab_pin.sym} 520 -900 0 0 {name=l24 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -900 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -900 0 0 {name=l25 lab=C}
+C {lab_pin.sym} 580 -900 0 0 {name=l25 lab=CH}
 C {lab_pin.sym} 620 -930 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 620 -870 0 0 {name=l27 lab=DETB}
 C {lab_pin.sym} 620 -900 0 0 {name=l28 lab=VDD}
@@ -71,7 +70,7 @@ C {lab_pin.sym} 720 -930 0 0 {name=l30 lab=VDD}
 C {lab_pin.sym} 720 -870 0 0 {name=l31 lab=DETB}
 C {lab_pin.sym} 720 -900 0 0 {name=l32 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -800 0 0 {name=M9 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 -800 0 0 {name=l33 lab=A}
+C {lab_pin.sym} 380 -800 0 0 {name=l33 lab=AH}
 C {lab_pin.sym} 420 -830 0 0 {name=l34 lab=DETB}
 C {lab_pin.sym} 420 -770 0 0 {name=l35 lab=N1}
 C {lab_pin.sym} 420 -800 0 0 {name=l36 lab=VSS}
@@ -81,7 +80,7 @@ C {lab_pin.sym} 520 -830 0 0 {name=l38 lab=N1}
 C {lab_pin.sym} 520 -770 0 0 {name=l39 lab=N2}
 C {lab_pin.sym} 520 -800 0 0 {name=l40 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -800 0 0 {name=M11 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -800 0 0 {name=l41 lab=C}
+C {lab_pin.sym} 580 -800 0 0 {name=l41 lab=CH}
 C {lab_pin.sym} 620 -830 0 0 {name=l42 lab=N2}
 C {lab_pin.sym} 620 -770 0 0 {name=l43 lab=N3}
 C {lab_pin.sym} 620 -800 0 0 {name=l44 lab=VSS}
@@ -155,7 +154,7 @@ C {lab_pin.sym} 520 -500 0 0 {name=l94 lab=VSS}
 
 T {Armed detection} 700 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -600 0 0 {name=M24 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 -600 0 0 {name=l95 lab=DETB}
+C {lab_pin.sym} 680 -600 0 0 {name=l95 lab=DETQB}
 C {lab_pin.sym} 720 -630 0 0 {name=l96 lab=VDD}
 C {lab_pin.sym} 720 -570 0 0 {name=l97 lab=P1}
 C {lab_pin.sym} 720 -600 0 0 {name=l98 lab=VDD}
@@ -170,7 +169,7 @@ C {lab_pin.sym} 920 -630 0 0 {name=l104 lab=P2}
 C {lab_pin.sym} 920 -570 0 0 {name=l105 lab=SETD}
 C {lab_pin.sym} 920 -600 0 0 {name=l106 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -500 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 -500 0 0 {name=l107 lab=DETB}
+C {lab_pin.sym} 680 -500 0 0 {name=l107 lab=DETQB}
 C {lab_pin.sym} 720 -530 0 0 {name=l108 lab=SETD}
 C {lab_pin.sym} 720 -470 0 0 {name=l109 lab=VSS}
 C {lab_pin.sym} 720 -500 0 0 {name=l110 lab=VSS}
@@ -541,3 +540,87 @@ C {lab_pin.sym} 2000 280 0 0 {name=l382 lab=VSS}
 C {capa.sym} 2100 250 0 0 {name=C8 m=1 value=2f}
 C {lab_pin.sym} 2100 220 0 0 {name=l383 lab=DETB}
 C {lab_pin.sym} 2100 280 0 0 {name=l384 lab=VSS}
+
+T {A and C inputs} 200 600 0 0 0.3 0.3 {}
+T {A replica of the output PMOS against a long NMOS load: A reads high while the output PMOS carries less than about 10 uA} 200 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 700 0 0 {name=M93 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 700 0 0 {name=l385 lab=A}
+C {lab_pin.sym} 220 670 0 0 {name=l386 lab=VDD}
+C {lab_pin.sym} 220 730 0 0 {name=l387 lab=AL}
+C {lab_pin.sym} 220 700 0 0 {name=l388 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M94 l=2u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 800 0 0 {name=l389 lab=VDD}
+C {lab_pin.sym} 220 770 0 0 {name=l390 lab=AL}
+C {lab_pin.sym} 220 830 0 0 {name=l391 lab=VSS}
+C {lab_pin.sym} 220 800 0 0 {name=l392 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 700 0 0 {name=M95 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 700 0 0 {name=l393 lab=AL}
+C {lab_pin.sym} 320 670 0 0 {name=l394 lab=VDD}
+C {lab_pin.sym} 320 730 0 0 {name=l395 lab=AH}
+C {lab_pin.sym} 320 700 0 0 {name=l396 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=M96 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 800 0 0 {name=l397 lab=AL}
+C {lab_pin.sym} 320 770 0 0 {name=l398 lab=AH}
+C {lab_pin.sym} 320 830 0 0 {name=l399 lab=VSS}
+C {lab_pin.sym} 320 800 0 0 {name=l400 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=M97 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 700 0 0 {name=l401 lab=C}
+C {lab_pin.sym} 420 670 0 0 {name=l402 lab=VDD}
+C {lab_pin.sym} 420 730 0 0 {name=l403 lab=CL}
+C {lab_pin.sym} 420 700 0 0 {name=l404 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=M98 l=2u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 800 0 0 {name=l405 lab=VDD}
+C {lab_pin.sym} 420 770 0 0 {name=l406 lab=CL}
+C {lab_pin.sym} 420 830 0 0 {name=l407 lab=VSS}
+C {lab_pin.sym} 420 800 0 0 {name=l408 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 700 0 0 {name=M99 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 700 0 0 {name=l409 lab=CL}
+C {lab_pin.sym} 520 670 0 0 {name=l410 lab=VDD}
+C {lab_pin.sym} 520 730 0 0 {name=l411 lab=CH}
+C {lab_pin.sym} 520 700 0 0 {name=l412 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 800 0 0 {name=M100 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 800 0 0 {name=l413 lab=CL}
+C {lab_pin.sym} 520 770 0 0 {name=l414 lab=CH}
+C {lab_pin.sym} 520 830 0 0 {name=l415 lab=VSS}
+C {lab_pin.sym} 520 800 0 0 {name=l416 lab=VSS}
+T {Detector qualification} 800 600 0 0 0.3 0.3 {}
+T {The decode must hold, once armed, for a delay that tracks MOS speed before SETD can rise.} 800 620 0 0 0.2 0.2 {}
+T {XQ charges through a long PMOS and is cleared at once when the decode drops or AMP falls.} 800 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 700 0 0 {name=M101 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 700 0 0 {name=l417 lab=DETB}
+C {lab_pin.sym} 820 670 0 0 {name=l418 lab=VDD}
+C {lab_pin.sym} 820 730 0 0 {name=l419 lab=Q1}
+C {lab_pin.sym} 820 700 0 0 {name=l420 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=M102 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 800 0 0 {name=l421 lab=ARMB}
+C {lab_pin.sym} 820 770 0 0 {name=l422 lab=Q1}
+C {lab_pin.sym} 820 830 0 0 {name=l423 lab=Q2}
+C {lab_pin.sym} 820 800 0 0 {name=l424 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=M103 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 900 0 0 {name=l425 lab=VSS}
+C {lab_pin.sym} 820 870 0 0 {name=l426 lab=Q2}
+C {lab_pin.sym} 820 930 0 0 {name=l427 lab=XQ}
+C {lab_pin.sym} 820 900 0 0 {name=l428 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=M104 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 800 0 0 {name=l429 lab=DETB}
+C {lab_pin.sym} 920 770 0 0 {name=l430 lab=XQ}
+C {lab_pin.sym} 920 830 0 0 {name=l431 lab=VSS}
+C {lab_pin.sym} 920 800 0 0 {name=l432 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=M105 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 800 0 0 {name=l433 lab=ARMB}
+C {lab_pin.sym} 1020 770 0 0 {name=l434 lab=XQ}
+C {lab_pin.sym} 1020 830 0 0 {name=l435 lab=VSS}
+C {lab_pin.sym} 1020 800 0 0 {name=l436 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1100 800 0 0 {name=C9 model=cap_cmim w=1.9e-6 l=1.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 770 0 0 {name=l437 lab=XQ}
+C {lab_pin.sym} 1100 830 0 0 {name=l438 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 700 0 0 {name=M106 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 700 0 0 {name=l439 lab=XQ}
+C {lab_pin.sym} 1220 670 0 0 {name=l440 lab=VDD}
+C {lab_pin.sym} 1220 730 0 0 {name=l441 lab=DETQB}
+C {lab_pin.sym} 1220 700 0 0 {name=l442 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=M107 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 800 0 0 {name=l443 lab=XQ}
+C {lab_pin.sym} 1220 770 0 0 {name=l444 lab=DETQB}
+C {lab_pin.sym} 1220 830 0 0 {name=l445 lab=VSS}
+C {lab_pin.sym} 1220 800 0 0 {name=l446 lab=VSS}
