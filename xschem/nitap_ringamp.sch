@@ -133,8 +133,8 @@ C {lab_pin.sym} 780 -720 0 0 {name=l73 lab=EN}
 C {lab_pin.sym} 820 -750 0 0 {name=l74 lab=VDD}
 C {lab_pin.sym} 820 -690 0 0 {name=l75 lab=A}
 C {lab_pin.sym} 820 -720 0 0 {name=l76 lab=VDD}
-T {Floor current from VDZP keeps A near its bias level while G2P is low} 800 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -620 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Floor branch on VDZP, about half the bias current, keeps A near its bias level while G2P is low} 800 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -620 0 0 {name=M27 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -620 0 0 {name=l77 lab=VDZP}
 C {lab_pin.sym} 820 -650 0 0 {name=l78 lab=A}
 C {lab_pin.sym} 820 -590 0 0 {name=l79 lab=F2}
@@ -161,8 +161,8 @@ C {lab_pin.sym} 1080 -520 0 0 {name=l93 lab=ENB}
 C {lab_pin.sym} 1120 -550 0 0 {name=l94 lab=B}
 C {lab_pin.sym} 1120 -490 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 1120 -520 0 0 {name=l96 lab=VSS}
-T {Floor current from VDZN keeps B near its bias level while G2N is high} 1100 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -620 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Floor branch on VDZN, about half the bias current, keeps B near its bias level while G2N is high} 1100 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -620 0 0 {name=M28 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 -620 0 0 {name=l97 lab=VDZN}
 C {lab_pin.sym} 1120 -650 0 0 {name=l98 lab=H3}
 C {lab_pin.sym} 1120 -590 0 0 {name=l99 lab=B}
