@@ -26,8 +26,13 @@ ven en 0 pwl(0 0 80n 0 80.1n {vddd})
 +   v(xadc.xs1.xcmfb.xc3.1)={cmdc0} v(xadc.xs2.xcore.xcmfb.xc3.1)={cmdc0} v(xadc.xs3.xcore.xcmfb.xc3.1)={cmdc0}
 +   v(xadc.xs4.xcore.xcmfb.xc3.1)={cmdc0} v(xadc.xs5.xcore.xcmfb.xc3.1)={cmdc0} v(xadc.xs6.xcore.xcmfb.xc3.1)={cmdc0}
 
-.save v(code) v(dvalid) v(late) v(rst) v(idle6) v(xadc.R1) v(xadc.R6) v(xadc.K7)
-+     v(xadc.O1P) v(xadc.O1N) v(xadc.S1) v(xadc.S6) v(xadc.xs1.AMP) v(xadc.xs6.AMP)
+.save v(code) v(dvalid) v(late) v(vdd)
++     v(xadc.O1P) v(xadc.O1N) v(xadc.S1) v(xadc.R1) v(xadc.xs1.TO)
++     v(xadc.O2P) v(xadc.O2N) v(xadc.S2) v(xadc.R2) v(xadc.xs2.TO)
++     v(xadc.O3P) v(xadc.O3N) v(xadc.S3) v(xadc.R3) v(xadc.xs3.TO)
++     v(xadc.O4P) v(xadc.O4N) v(xadc.S4) v(xadc.R4) v(xadc.xs4.TO)
++     v(xadc.O5P) v(xadc.O5N) v(xadc.S5) v(xadc.R5) v(xadc.xs5.TO)
++     v(xadc.O6P) v(xadc.O6N) v(xadc.S6) v(xadc.R6) v(xadc.xs6.TO)
 
 * Stage 1 first samples at the CLK fall of 310 ns, so the run holds the
 * 310 ns pre-roll and four conversions. An adc_fs4 segment holds the same
@@ -41,6 +46,26 @@ rusage time totiter traniter tranpoints
 delete all
 resume
 rusage time totiter traniter tranpoints
+
+* codes read mid-period, and every stage's waveforms for stage_stats.py
+let k = 0
+while k < 5
+  let tk = 335e-9 + k*50e-9
+  meas tran c find v(code) at=$&tk
+  meas tran dv find v(dvalid) at=$&tk
+  meas tran lt find v(late) at=$&tk
+  echo "code at $&tk s: $&c, dvalid $&dv, late $&lt"
+  let k = k + 1
+end
+set wr_singlescale
+set wr_vecnames
+wrdata stages.txt v(vdd)
++ v(xadc.O1P) v(xadc.O1N) v(xadc.S1) v(xadc.R1) v(xadc.xs1.TO)
++ v(xadc.O2P) v(xadc.O2N) v(xadc.S2) v(xadc.R2) v(xadc.xs2.TO)
++ v(xadc.O3P) v(xadc.O3N) v(xadc.S3) v(xadc.R3) v(xadc.xs3.TO)
++ v(xadc.O4P) v(xadc.O4N) v(xadc.S4) v(xadc.R4) v(xadc.xs4.TO)
++ v(xadc.O5P) v(xadc.O5N) v(xadc.S5) v(xadc.R5) v(xadc.xs5.TO)
++ v(xadc.O6P) v(xadc.O6N) v(xadc.S6) v(xadc.R6) v(xadc.xs6.TO)
 .endc
 
 .end
