@@ -49,7 +49,7 @@ rusage time totiter traniter tranpoints
 
 * codes read mid-period, and every stage's waveforms for stage_stats.py
 let k = 0
-while k < 5
+while k < 4
   let tk = 335e-9 + k*50e-9
   meas tran c find v(code) at=$&tk
   meas tran dv find v(dvalid) at=$&tk

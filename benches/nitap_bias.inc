@@ -10,8 +10,9 @@
 * output devices at balance, about 3 uA at tt and ff_hot and 0.5 uA at
 * ss_cold, one pair at every corner.
 .param dz    = {0.2 + 1.25*(vdd - 1.2) + 3.5*(vdd - 1.2)*(vdd - 1.2)}
-* Converged CM_DC follows the first inverter's trip point.
-.param cmdc0 = {0.558 + 0.4*(vdd - 1.2)}
+* Converged CM_DC sits at the ring amplifier's balance point at the summing
+* node, 0.541 V at tt in the pilot of the whole converter.
+.param cmdc0 = {0.541 + 0.4*(vdd - 1.2)}
 
 * ==============================================================================
 * Sources
