@@ -7,9 +7,9 @@
 * ==============================================================================
 
 * The dead-zone bias sets the weak-inversion current of the ring amplifier's
-* output devices at balance, about 3 uA at tt and ff_hot and 0.5 uA at
-* ss_cold, one pair at every corner.
-.param dz    = {0.2 + 1.25*(vdd - 1.2) + 3.5*(vdd - 1.2)*(vdd - 1.2)}
+* output devices at balance, about 6 uA at tt, 2 uA at ss_cold and 5 uA at
+* ff_hot, one pair at every corner.
+.param dz    = {0.2 + 1.375*(vdd - 1.2) + 2.43*(vdd - 1.2)*(vdd - 1.2)}
 * Converged CM_DC follows the first inverter's trip point.
 .param cmdc0 = {0.558 + 0.4*(vdd - 1.2)}
 
