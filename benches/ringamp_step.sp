@@ -108,8 +108,10 @@ foreach input -0.39 -0.21 -0.12 -0.085 -0.003 0.015 0.085 0.115 0.39
   meas tran r2sd find vd2 at=$&tsd2
   meas tran c2sd find vc2 at=$&tsd2
   meas tran c2req find vc2 at=$&treq2
-  meas tran to1max max v(xs1.TO) from=$&tclk to=$&treq1
-  meas tran to2max max v(xs2.TO) from=$&treq1 to=$&treq2
+  let tend1 = treq1 + 1e-9
+  let tend2 = treq2 + 1e-9
+  meas tran to1max max v(xs1.TO) from=$&tclk to=$&tend1
+  meas tran to2max max v(xs2.TO) from=$&treq1 to=$&tend2
   meas tran ttfall when v(xs1.TT)=0.6 fall=1 from=$&tclk
   meas tran ckrise when v(xs1.CMPCK)=0.6 rise=1 from=$&tclk
   let dec1 = (d1h gt 0.6) + (d1l gt 0.6) - 1
