@@ -4,23 +4,12 @@
 * ------------------------------------------------------------------------------
 
 .param tcyc=50n tedge=50p rsrc=200
-.param dz='max(0.01, 0.01+0.4*(1.2-vdd))'
-.param vdzp='vdd/2-dz' vdzn='vdd/2+dz'
 
 * ==============================================================================
 * Supplies and references
 * ==============================================================================
 Vdd   vdd    0     {vdd}
-Vrp   vrp0   0     0.8
-Rrp   vrp0   vrefp 10
-Vrn   vrn0   0     0.4
-Rrn   vrn0   vrefn 10
-Vcm   vcm0   0     0.6
-Rcm   vcm0   vcm   10
-Vzp   vzp0   0     {vdzp}
-Rzp   vzp0   vdzp  1k
-Vzn   vzn0   0     {vdzn}
-Rzn   vzn0   vdzn  1k
+.include $ROOT/benches/nitap_bias.inc
 Vin   vin0   0     0.6
 Rip   vin0   ip    {rsrc}
 Rin   vin0   in    {rsrc}
@@ -54,16 +43,16 @@ Rcrs  crs0   coarse {rsrc}
 * Stage under test and its load
 * ==============================================================================
 * The stage's own REQ is the CMFB sense clock.
-Xarr  ip in xp xn op on vtop vcm vrefp vrefn tt ttb ti tib amp ampb
+Xarr  ip in xp xn op on vtop cm refp refn tt ttb ti tib amp ampb
 +     0 vdd smid smidb 0 vdd vdd 0 nitap_mdac
-Xrap  xp op a b amp ampb vdzp vdzn vcm vdd 0 nitap_ringamp
-Xran  xn on c d amp ampb vdzp vdzn vcm vdd 0 nitap_ringamp
-Xcmfb op on vcm vrefp vrefn tt ttb amp req coarse vtop vdd 0 nitap_cmfb
+Xrap  xp op a b amp ampb dzp dzn cm vdd 0 nitap_ringamp
+Xran  xn on c d amp ampb dzp dzn cm vdd 0 nitap_ringamp
+Xcmfb op on cm refp refn tt ttb amp req coarse vtop vdd 0 nitap_cmfb
 Xsd   a b c d amp vdd sd req to sdf vdd 0 nitap_slewdone
 Csd   sd     0     30f
 Vt2   vt20   0     0.55
 Rt2   vt20   vt2   {rsrc}
-Xload op on x2p x2n o2p o2n vt2 vcm vrefp vrefn vdd 0 vdd 0 0 vdd
+Xload op on x2p x2n o2p o2n vt2 cm refp refn vdd 0 vdd 0 0 vdd
 +     0 vdd 0 vdd 0 vdd vdd 0 nitap_mdac
 
 * CM_DC starts at VDD with both outputs at VSS. At tt a start from VSS gave the

@@ -11,18 +11,7 @@ NITAP stage1_sweep: stage-1 residue and code edges over the input range
 * ==============================================================================
 
 vdda  vdd    0 {vdd}
-vrefp refp_s 0 0.8
-vrefn refn_s 0 0.4
-vcm   cm_s   0 0.6
-vdzp  dzp_s  0 {vdd/2 - max(0.01, 0.01 + 0.4*(1.2 - vdd))}
-vdzn  dzn_s  0 {vdd/2 + max(0.01, 0.01 + 0.4*(1.2 - vdd))}
-rrefp refp_s refp 20
-rrefn refn_s refn 20
-rcm   cm_s   cm   20
-rdzp  dzp_s  dzp  1k
-rdzn  dzn_s  dzn  1k
-cdzp  dzp    0    1p
-cdzn  dzn    0    1p
+.include $ROOT/benches/nitap_bias.inc
 vclk  clk_s  0 pulse({vdd} 0 60n 50p 50p 24.95n 50n)
 rclk  clk_s  clk  50
 vaen  aen_s  0 pwl(0 0 20n 0 20.1n {vdd})
@@ -57,9 +46,6 @@ xs2 o1p o1n o2p o2n r1 k2 r2d s1 s2 r2 t65 t55 cm refp refn dzp dzn vdd rst low
 +   qh2 ql2 qto2 qsd2 idle2 vdd 0 nitap_stage
 xack r2d r2 vdd 0 sg13g2_buf_1
 
-* Converged CM_DC follows the first inverter's trip point, about 0.51,
-* 0.554 and 0.606 V at 1.08, 1.2 and 1.32 V.
-.param cmdc0 = {0.558 + 0.4*(vdd - 1.2)}
 .ic v(xs1.VTOP)={cmdc0} v(xs1.xcmfb.xc3.1)={cmdc0}
 +   v(xs2.xcore.VTOP)={cmdc0} v(xs2.xcore.xcmfb.xc3.1)={cmdc0}
 .save v(o1p) v(o1n) v(r1) v(xs1.DH) v(xs1.DL) v(inp) v(inn)
