@@ -99,17 +99,303 @@ The weaker output stage slews too slowly for the detector and the timeout,
 and the wider first stage loads the summing node so much that stage 1
 settles far too slowly at ss_cold and its residue gain moves by 3.5 %.
 
+Soft dead zone
+--------------
+
+The soft dead zone replaces the hard one by a mirrored bias. Each
+second-stage branch is a single device on its coupling cap (an NMOS on G2P
+for A, a PMOS on G2N for B) that drives a diode-connected device of the
+output device's own size and type, so the output current is a one-to-one
+copy of the branch current. At balance both branches sit in weak inversion
+at a current set by the offset between VDZP and VDZN, and the output devices
+never cut off. A floor branch with its gate on VDZP (or VDZN) keeps each
+mirror node near its bias level while its own side is idle. The second
+stage and the output stage are powered by EN while G2P, G2N and V1 are
+held, and the first stage and the holds follow on a copy of EN delayed by
+two inverters (about 0.2 ns at tt), so the enable step no longer reaches the
+dead-zone nodes.
+
+A soft dead zone keeps A and B near their bias levels at balance, so the
+detector reads A to D through replicas of the output devices against long
+loads, which read A high and B low while the output devices carry less than
+about 10 uA (5 uA in cut C). Because the decode is also true in the held state at the start
+and while the output passes through balance in an overshoot, it must now
+hold for a tracking delay (a long PMOS charging a cap_cmim, cleared at once
+when the decode drops or AMP falls) before SETD can rise. The delay from the
+decode to SD is about 0.9 ns at tt and 1.1 ns on the ss models at 1.2 V in
+cuts A and B.
+
+Each variant below was first run in a copy of ringamp_step cut to two or
+three inputs (0.39, 0.015 and -0.21 V differential) and one held run, at
+reltol 1e-3, with the CLK edge of the held run measured so that its ring
+figure reads. The errors are the stage-1 residue errors at the request,
+in the order of those inputs. The slow-corner copies took the ss models at
+-20 C but kept the deck's 1.2 V supply, so that column is not ss_cold and
+is far kinder than the signoff runs at 1.08 V further down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant (scratch, reltol 1e-3)
+     - tt
+     - ss, 1.2 V, -20 C
+   * - One second-stage inverter split by a 1u/1u PMOS (gate on ENB)
+       between A and B, 10 fF caps, dz 0.1 V
+     - 0.39 V input 7 mV short, slew-done 238 mV early. A cannot fall
+       below about 0.49 V through the PMOS, so the output slews weakly
+     - not run
+   * - As above, split by a 0.3u/2u transmission gate
+     - stopped unfinished after four times the usual run time on its first
+       input, not measured
+     - not run
+   * - Mirror first cut: branches 1u and 2u, output 1u/0.5u, 10 fF caps,
+       holds released 0.45 ns after EN with the first stage already on
+     - 36 mV short. V1 swings while G2P is held, so most of the slew drive
+       is lost
+     - not run
+   * - First stage also on the delayed enable, 20 fF caps, branches 2u and
+       4u, qualified detector, dz 0.25 V
+     - timeout on 0.39 V (28 mV short at the request), held run 2 mV
+       short, ring 0.003 mV
+     - not run
+   * - As above, dz 0.2 V, holds released after 0.3 ns
+     - 0.22 and 0.64 mV, slew-done error 9.9 mV, stage 1 6.96 ns,
+       stage 2 18.6 mV
+     - dz 0.1 V: the detector never fires (an idle mirror node drifts to
+       the rail and recovers slowly), 30 mV short at the timeout
+   * - Output and diodes 1.5u/0.75u at L = 0.2u
+     - 2.5 mV at the request, held run 0.2 mV short (was 1.1 mV at
+       L = 0.13u)
+     - not run
+   * - dz 0.17 V
+     - 0.44 mV on 0.39 V, stage 1 6.8 ns
+     - not run
+   * - Floor branches 0.5u and 1u, detector inputs at fixed skewed
+       thresholds
+     - slew-done 75 mV early, 7.6 mV at the request
+     - dz 0.12 V: 3.1 and 3.2 mV, slew-done error 20 mV
+   * - Detector inputs as output-device replicas, loads of about 5 and
+       7 uA
+     - timeout, 21 mV short
+     - stage 1 7.86 ns, stage 2 7.32 ns
+   * - Replica loads of about 10 uA
+     - 1.25 mV and 0.33 mV, slew-done error 16.3 mV, stage 2 13.9 mV,
+       stage 1 6.65 ns, ring below 0.001 mV
+     - 1.13 mV and 0.04 mV, slew-done error 15.7 mV, stage 2 11.3 mV,
+       stage 1 7.28 ns, stage 2 5.69 ns
+   * - As above with output L = 0.2u
+     - 0.76 and 0.66 mV, stage 1 6.02 ns
+     - dz 0.08 V: common-mode ringing, 5.7 and 4.6 mV
+   * - Holds released after about 0.2 ns
+     - 0.89, 0.65 and 0.15 mV, slew-done error 17.4 mV, stage 2 7.0 mV
+       with its slew-done error 67 mV, stage 1 5.96 ns
+     - 1.7 and 1.7 mV, stage 2 38 mV on 0.015 V (ringing)
+   * - As above, slow models at dz 0.13 V
+     - not run
+     - 5.8 and 3.4 mV, stage 2 up to 25 mV
+   * - Detector delay raised to about 0.9 ns
+     - 0.80, 0.15 and 1.77 mV, stage 2 up to 4.9 mV, stage 1 6.1 ns
+     - 1.7, 2.4 and 7.7 mV, stage 2 up to 47 mV
+   * - First stage at L = 0.13u (gain 17), CM_DC started at its trip
+     - 0.2 and 1.8 mV, stage 1 5.7 ns
+     - 3.1 mV on -0.21 V, slew-done error 27 mV
+   * - Branches 1u and 2u, dz 0.08 V
+     - not run
+     - 3.5, 1.4 and 4.2 mV, stage 2 11 to 18 mV
+   * - Coupling caps 10 fF
+     - not run
+     - 3.2, 0.4 and 8.2 mV, stage 2 9 to 28 mV
+   * - Floor branches 2u and 4u, about half the bias current (run at
+       reltol 1e-4 on -0.21, -0.39 and -0.085 V)
+     - not run
+     - 5.3, 2.5 and 2.5 mV, stage 2 28, 6 and 91 mV, stage 1 7.0 ns
+
+The same kind of copy at ss_cold proper (1.08 V, reltol 1e-4, inputs -0.39
+and -0.21 V) gave the results below for the floor branches of 2u and 4u.
+
+.. list-table::
+   :header-rows: 1
+
+   * - dz at ss_cold
+     - -0.39 V
+     - -0.21 V
+   * - 0.10 V
+     - 11.8 mV, stage 1 9.31 ns
+     - not run
+   * - 0.05 V, detector delay shortened
+     - 1.3 mV, stage 1 9.10 ns
+     - 32 mV, slew-done error 168 mV
+   * - 0.07 V, detector delay shortened
+     - 2.2 mV, stage 1 7.11 ns
+     - 41 mV, slew-done error 141 mV
+
+At 1.08 V a slewing mirror node only falls to about 0.37 V, close to the
+threshold at which the detector reads A high, and the comparator kick of
+the next stage (up to 70 mV on one output) takes longer to recover than
+t_d2 on the small bias current.
+
+Signoff runs
+------------
+
+Three cuts, A to C, were run in ringamp_step as signoff runs it (reltol
+1e-4, all nine inputs and both held runs). They share the mirrored second stage, the
+sequenced enable and the qualified detector, and differ as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cut
+     - Floor branches
+     - Detector thresholds
+     - Decode to SD at tt
+     - dz (tt, ss_cold, ff_hot)
+   * - A
+     - 0.5u and 1u
+     - about 10 uA
+     - 0.9 ns
+     - 0.2, 0.1, 0.4 V
+   * - B
+     - 2u and 4u
+     - about 10 uA
+     - 0.9 ns
+     - 0.2, 0.1, 0.4 V
+   * - C
+     - 2u and 4u
+     - about 5 uA
+     - shorter (1.4 um cap)
+     - 0.2, 0.07, 0.4 V
+
+The bench's held runs measure no CLK edge, so ring_mv reads 0 and signoff
+voids every row of these runs. The figures below are read from the run
+logs, and the stability figures come from the held runs of the scratch
+copies above. For C a copy of the bench with the CLK edge measured in its held
+loop gives ring_mv of 0.0002 mV at tt and 0.18 mV at ss_cold, and
+reproduces the signoff figures of the -0.21 V input exactly. The first
+build was run in the same bench at tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First build, tt
+     - A, tt
+     - A, ss_cold
+     - B, tt
+     - B, ss_cold
+     - C, tt
+     - C, ss_cold
+     - C, ff_hot
+   * - settle_mv
+     - 16.3
+     - 1.86
+     - 36.5 (four inputs)
+     - 2.30
+     - 34.8
+     - 2.54
+     - 41.4
+     - 45.2
+   * - early_q_mv
+     - 68.7
+     - 3.2
+     - not run
+     - 6.0
+     - 128.9
+     - 8.3
+     - 140.9
+     - 5.3
+   * - settle2_mv
+     - 200.5
+     - 7.4
+     - not run
+     - 15.3
+     - 237.7
+     - 7.7
+     - 213.5
+     - 22.7
+   * - early_q2_mv
+     - 153.8
+     - 96.7
+     - not run
+     - 107.5
+     - 276.3
+     - 104.2
+     - 281.1
+     - 25.0
+   * - cm_sd_mv
+     - 184.0
+     - 100.3
+     - not run
+     - 106.8
+     - 229.9
+     - 103.3
+     - 254.1
+     - 107.2
+   * - cm_req_mv
+     - 170.1
+     - 90.1
+     - not run
+     - 94.1
+     - 165.0
+     - 93.4
+     - 186.4
+     - 143.2
+   * - stage1_ns
+     - 6.39
+     - 6.42
+     - up to 9.29
+     - 6.46
+     - 9.37
+     - 6.90
+     - 9.59
+     - 5.60
+   * - stage2_ns
+     - 3.67
+     - 5.07
+     - not run
+     - 5.94
+     - 9.09
+     - 4.05
+     - 6.16
+     - 3.16
+   * - timeouts
+     - 0
+     - 0
+     - not run
+     - 0
+     - 0
+     - 0
+     - 1
+     - 3
+
+The ss_cold run of A was stopped after four of its nine inputs, whose
+stage-1 errors were 14.4, 36.5, 7.4 and 11.4 mV.
+
 Fix
 ---
 
-Not fixed. The first cut is kept, because no candidate is better at every
-corner and none was run in the whole converter. The harness shows that more
-first-stage gain and a smaller injected step do narrow the spread, but only
-with an output stage that is too slow for the stage's timing.
+Not fixed. Cut C is in the schematics. At tt it removes the freeze: every
+stage-1 residue is within 2.6 mV of ideal at the request, the larger
+residues all fall short of it, and the error at slew-done falls from 69 mV
+to 8 mV, inside the stage's time budget. The remaining error grows with
+the residue (about 1 % at 0.23 V), so it is the loop gain near balance,
+which the floor branches lower because their current is not modulated
+(A, with floors a quarter of the size, reaches 1.86 mV). Stage 2 is
+within 8 mV while its output common mode is about 100 mV off at slew-done,
+and its slew-done still comes up to 104 mV early. In the scratch copies
+its decode never went fully false during a short slew, so the qualifying
+delay ran out while the output still moved.
 
-The fine loop is the most promising of the attempts. It brings the final
-residue within 1.5 mV of ideal at tt, but it settles about 6 ns after the
-request, and six stages cannot each take 6 ns more inside the period. The
-next step is a faster fine loop whose own limit cycle stays below 1 mV,
-with the stage timing budget revised around it, and a fix for its
-oscillation at ss_cold.
+At ff_hot the residue is within 5.3 mV of ideal at slew-done but up to
+45 mV off at the request (0.39 V input), and three runs time out, so the
+output moves away again after slew-done at the fast corner's bias of
+about 5 uA.
+
+At ss_cold every cut fails. The slewing mirror node sits close to the
+detector's threshold, so slew-done fires while the output still moves,
+and the small bias current at 1.08 V recovers from the next stage's
+comparator kick more slowly than t_d2. The next steps are a detector
+threshold that follows the output devices' slew current at each corner
+instead of a fixed current, an output common mode that is held close to
+VCM before slew-done (the stage CMFB), and more loop gain near balance at
+a floor current that still keeps the idle mirror node from drifting, for
+example output devices at L = 0.3u.
