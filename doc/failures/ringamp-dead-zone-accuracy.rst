@@ -117,9 +117,10 @@ dead-zone nodes.
 
 A soft dead zone keeps A and B near their bias levels at balance, so the
 detector reads A to D through replicas of the output devices against long
-loads, which read A high and B low while the output devices carry less than
-about 10 uA (5 uA in cut C). Because the decode is also true in the held state at the start
-and while the output passes through balance in an overshoot, it must now
+loads, which read A high and B low while the output devices carry less
+than about 10 uA (5 uA in cut C). Because the decode is also true in the
+held state at the start and while the output passes through balance in an
+overshoot, it must now
 hold for a tracking delay (a long PMOS charging a cap_cmim, cleared at once
 when the decode drops or AMP falls) before SETD can rise. The delay from the
 decode to SD is about 0.9 ns at tt and 1.1 ns on the ss models at 1.2 V in
@@ -238,8 +239,9 @@ Signoff runs
 ------------
 
 Three cuts, A to C, were run in ringamp_step as signoff runs it (reltol
-1e-4, all nine inputs and both held runs). They share the mirrored second stage, the
-sequenced enable and the qualified detector, and differ as follows.
+1e-4, all nine inputs and both held runs). They share the mirrored second
+stage, the sequenced enable and the qualified detector, and differ as
+follows.
 
 .. list-table::
    :header-rows: 1
