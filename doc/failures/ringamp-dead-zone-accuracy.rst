@@ -120,9 +120,9 @@ detector reads A to D through replicas of the output devices against long
 loads, which read A high and B low while the output devices carry less
 than about 10 uA (5 uA in cut C). Because the decode is also true in the
 held state at the start and while the output passes through balance in an
-overshoot, it must now
-hold for a tracking delay (a long PMOS charging a cap_cmim, cleared at once
-when the decode drops or AMP falls) before SETD can rise. The delay from the
+overshoot, it must now hold for a tracking delay (a long PMOS charging a
+cap_cmim, cleared at once when the decode drops or AMP falls) before SETD
+can rise. The delay from the
 decode to SD is about 0.9 ns at tt and 1.1 ns on the ss models at 1.2 V in
 cuts A and B.
 
