@@ -15,8 +15,8 @@ NITAP adc_fs4: 64-sample coherent sine at -1 dBFS near fs/4, typical
 
 * 15 cycles in 64 samples at 20 MS/s (fin = 4.6875 MHz), -1 dBFS of the
 * 0.8 V differential full scale. scripts/adc_segments.py runs this deck as
-* eight segments side by side and sets segment_shift, which advances the sine
-* by 8 samples a segment, so the eight records join into one.
+* four segments side by side and sets segment_shift, which advances the sine
+* by 16 samples a segment, so the four records join into one.
 .param ampdiff   = 0.3565
 .param segment_shift = 0
 * Input noise a side, from stage1_noise at tt (sampled kT/C plus an equal
@@ -29,12 +29,11 @@ vinn inn_s 0 dc 0.6 sin(0.6 {-ampdiff/2} 4.6875e6 0 0 {360*4.6875e6*segment_shif
 ven en 0 pwl(0 0 80n 0 80.1n {vddd})
 
 * Fast-warm-up build of the control RTL. Every CM_DC starts near its
-* converged value, so four warm-up conversions are enough here. Stage 1
-* first samples at 310 ns and the 410 ns sample is the first valid code.
+* converged value, so one warm-up conversion is enough here. RST falls at
+* the 310 ns edge, the 360 ns sample is the warm-up conversion and the
+* 410 ns sample is the first valid code, read at 535 ns.
 .model nitap_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl_fast.vvp"] delay=5p
-* Converged CM_DC follows the first inverter's trip point, about 0.51,
-* 0.554 and 0.606 V at 1.08, 1.2 and 1.32 V.
-.param cmdc0 = {0.558 + 0.4*(vdd - 1.2)}
+* CM_DC starts at the value given in nitap_bias.inc.
 .ic v(xadc.xs1.VTOP)={cmdc0} v(xadc.xs2.xcore.VTOP)={cmdc0} v(xadc.xs3.xcore.VTOP)={cmdc0}
 +   v(xadc.xs1.xcmfb.xc3.1)={cmdc0} v(xadc.xs2.xcore.xcmfb.xc3.1)={cmdc0} v(xadc.xs3.xcore.xcmfb.xc3.1)={cmdc0}
 +   v(xadc.xs4.xcore.xcmfb.xc3.1)={cmdc0} v(xadc.xs5.xcore.xcmfb.xc3.1)={cmdc0} v(xadc.xs6.xcore.xcmfb.xc3.1)={cmdc0}
@@ -55,7 +54,7 @@ ven en 0 pwl(0 0 80n 0 80.1n {vddd})
 
 .control
 set num_threads=1
-tran 0.5n 0.957u uic
+tran 0.5n 1.31u uic
 rusage all
 
 * every stage's outputs, slew-done, request and timeout, for the per-stage
@@ -75,7 +74,7 @@ echo "# time_ns code dvalid late" > codes.txt
 let k = 0
 let lates = 0
 let tracks = 0
-while k < 18
+while k < 25
   let tk = 85e-9 + k*50e-9
   meas tran c find v(code) at=$&tk
   meas tran dv find v(dvalid) at=$&tk

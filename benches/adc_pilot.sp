@@ -18,9 +18,7 @@ vinn inn_s 0 dc 0.6 sin(0.6 {-ampdiff/2} 4.6875e6 0 0 0)
 ven en 0 pwl(0 0 80n 0 80.1n {vddd})
 
 .model nitap_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl_fast.vvp"] delay=5p
-* Converged CM_DC follows the first inverter's trip point, about 0.51,
-* 0.554 and 0.606 V at 1.08, 1.2 and 1.32 V.
-.param cmdc0 = {0.558 + 0.4*(vdd - 1.2)}
+* CM_DC starts at the value given in nitap_bias.inc.
 .ic v(xadc.xs1.VTOP)={cmdc0} v(xadc.xs2.xcore.VTOP)={cmdc0} v(xadc.xs3.xcore.VTOP)={cmdc0}
 +   v(xadc.xs4.xcore.VTOP)={cmdc0} v(xadc.xs5.xcore.VTOP)={cmdc0} v(xadc.xs6.xcore.VTOP)={cmdc0}
 +   v(xadc.xs1.xcmfb.xc3.1)={cmdc0} v(xadc.xs2.xcore.xcmfb.xc3.1)={cmdc0} v(xadc.xs3.xcore.xcmfb.xc3.1)={cmdc0}

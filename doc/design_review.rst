@@ -138,3 +138,146 @@ below. Each was checked against the design as built.
        switches are held open in power-down, and adc_pd keeps CLK running
        at 20 MHz and averages the current over ten whole periods.
      - adc_pd at every corner.
+
+3. Review of the first build
+============================
+
+The first build was reviewed at the typical corner by running the whole
+converter on DC inputs and reading every stage's residue, common mode,
+slew-done, request and timeout waveforms. The findings below changed the
+plan. Figures are from the schematic at tt unless the row names another
+corner; ringamp_step refers to the run of the repaired circuit with
+``signoff sim signoff/nitap.toml ringamp_step``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 28 26 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run and result
+   * - RV-1
+     - blocker
+     - The output common mode doubled from stage to stage, so stages 5 and
+       6 ran to the rails and timed out.
+     - Equal direct and cross-coupled 20 fF capacitors (C/3) from both
+       outputs to each summing node in stages 2 to 6, common-mode gain
+       about 1.2. The trapped-charge CMFB trims static bias only.
+     - stage_cm_step: a 20 mV input step gives a 21.4 mV output step and
+       0.0001 mV of common-mode ringing at tt, and 21.1 mV and 0.045 mV at
+       ss_cold. The pilot and adc_fs4 print every stage's common-mode
+       error at slew-done and request. In the 4-conversion pilot from the
+       bench's CM_DC start the error still grew by about 26 mV a stage,
+       from a CM_DC start 17 mV off the new balance point, so the start
+       value was moved to it. The 20 mV window is not shown yet.
+   * - RV-2
+     - blocker
+     - The ring amplifier froze anywhere inside a dead zone about 110 mV
+       wide at the output.
+     - Soft dead zone: the second stage drives the output devices through
+       current mirrors with a floor current set by VDZP and VDZN, so the
+       output devices stay in weak inversion at balance, and the enable is
+       sequenced so the holds release after the second stage is powered.
+     - ringamp_step: stage-1 residue within 1.9 mV of the ideal at its
+       request over nine inputs (16.3 mV on the first build), against the
+       1 mV design target and the 2 mV limit. Stage 2 is within 17.3 mV
+       (target 2 mV). ss_cold and ff_hot are missed (see the failure note
+       on dead-zone accuracy).
+   * - RV-3
+     - blocker
+     - Slew-done fired during the slew on large steps.
+     - The decode must hold for a tracking delay after arming before the
+       latch sets, and A to D are read through replicas of the output
+       devices.
+     - ringamp_step: early_q_mv 4.7 mV at stage 1 and 22.0 mV at stage 2
+       (68.7 and 153.8 mV on the first build). ss_cold is missed.
+   * - RV-4
+     - blocker
+     - Stage 6 never sent its request.
+     - The flash acknowledges once its three latches have resolved and R6
+       has arrived. Each register holds the detector's own flag SDF.
+     - A scratch deck of stages 5 and 6 with the flash at tt and ss_cold
+       gave one R6 and one acknowledge a conversion, the acknowledge 0.23
+       and 0.36 ns after R6. The pilot and adc_fs4 count each stage's
+       requests. In the pilot every stage requested once a conversion.
+   * - RV-5
+     - blocker after layout
+     - The end-of-chain flag was cleared a few gates after the CLK edge.
+     - Cleared by R1.
+     - nitap_flash takes R1. The least time from a CLK fall to a change of
+       a control input (adc_burst at ff_hot) is not measured yet.
+   * - RV-6
+     - serious
+     - The settling figures compared the residue with the amplifier's own
+       later value.
+     - Both figures against the ideal residue, stage 2 acknowledging and
+       its comparators live.
+     - ringamp_step as rewritten, nine inputs and two held runs.
+   * - RV-7
+     - serious
+     - The CMFB sense was even in the differential swing.
+     - Linear sense: 10 fF from each output onto one gate, compared with a
+       twin node reset alike.
+     - cmfb_start with residues of +/-0.3 V is not built yet (a pulsed
+       input stopped ngspice), so the linear sense is covered only by the
+       common-mode figures of ringamp_step and stage_cm_step.
+   * - RV-8
+     - serious
+     - The CMFB sensed before the next stage's top plate had opened.
+     - The next stage raises its acknowledge from TI, after its top plate
+       and input switches have opened, and the CMFB senses on it.
+     - The scratch handshake deck showed stage 5's outputs reset 0.75 ns
+       (tt) and 1.2 ns (ss_cold) after stage 6's top plate opened.
+   * - RV-9
+     - serious
+     - READY was tied high in stages 2 to 6.
+     - Amplification waits for both comparators' VALID.
+     - nitap_stgctl takes VALH and VALL. The stuck-detector deck at ss_cold
+       belongs to DR-5 and is pending.
+   * - RV-10
+     - serious
+     - A conversion cost about 3,100 time points and 4.3 minutes of CPU.
+     - Defined start, gear at reltol 1e-3 with the clock born digital,
+       compact stage control, studies moved to make targets.
+     - make pilot: see the README's benchmark. Not met (about 2,100 time
+       points and 233 s a conversion at tt, 2,373 devices).
+   * - RV-11
+     - serious
+     - adc_burst ran wake and record in one piece and never finished.
+     - Command bench of a wake run and four record segments.
+     - Pending, with the corners.
+   * - RV-12
+     - serious
+     - Power-down current 3.19 uA at ff_hot.
+     - Header switch for the stage logic and detectors.
+     - Pending, with the corners.
+   * - RV-13
+     - blocker
+     - Common-mode capacitors for gain 1 in every stage overran the chain.
+     - None in stage 1, C/3 in stages 2 to 6.
+     - ringamp_step at tt: stage 1 6.7 ns, stage 2 5.5 ns. ss_cold stage
+       times are pending with the corners.
+   * - RV-14
+     - serious
+     - Common mode of 40 mV shifted the comparator thresholds by 28 to
+       35 mV.
+     - Common mode within 20 mV at slew-done and request.
+     - Not met yet: ringamp_step reads 37.6 mV at slew-done and 8.1 mV at
+       the request with CM_DC untrimmed.
+   * - RV-15
+     - serious
+     - Common-mode capacitors in stage 1 would spoil mdac_ratio.
+     - None in stage 1.
+     - nitap_mdac1 is unchanged, so mdac_ratio stands as measured.
+   * - RV-16
+     - serious
+     - 1,600 devices alone do not reach 60 s a conversion.
+     - A time-point budget of 1,100 a conversion, the pilot as go or no-go.
+     - Not met, see RV-10.
+   * - RV-17
+     - serious
+     - t_wake_us measured to DVALID could not fail.
+     - A DC input and the first code within 1 LSB of the settled code.
+     - Pending, with the corners.

@@ -42,13 +42,13 @@ upper levels in hand-written SPICE.
 | Cell | Level | Contents |
 |---|---|---|
 | nitap_bootsw | xschem leaf | Bootstrapped input switch, one side |
-| nitap_mdac1, nitap_mdac | xschem leaf | Flip-around arrays of cap_cmim with their switches |
-| nitap_ringamp | xschem leaf | Single-ended three-inverter ring amplifier |
-| nitap_cmfb | xschem leaf | Trapped-charge CMFB on the top-plate reset node CM_DC |
-| nitap_slewdone | xschem leaf | AB'CD' detector, gated latch, timeout, t_d2 |
+| nitap_mdac1, nitap_mdac | xschem leaf | Flip-around arrays of cap_cmim with their switches; nitap_mdac adds the common-mode capacitors of stages 2 to 6 |
+| nitap_ringamp | xschem leaf | Single-ended three-stage ring amplifier, soft dead zone through mirrored output bias |
+| nitap_cmfb | xschem leaf | Trapped-charge CMFB on the top-plate reset node CM_DC, linear common-mode sense |
+| nitap_slewdone | xschem leaf | AB'CD' detector on output-device replicas, qualified gated latch, timeout, t_d2 |
 | nitap_sarm | xschem leaf | StrongARM comparator with threshold pair and SR latch |
 | nitap_ladder | xschem leaf | rsil reference ladder with decoupled taps |
-| nitap_stgctl, nitap_dff | xschem leaf | Stage sequencing, handshake and output register |
+| nitap_stgctl, nitap_dff | xschem leaf | Compact stage sequencing, handshake and output register in sg13_lv transistors |
 | nitap_core | xschem leaf | Core of stages 2 to 6 |
 | nitap_stage1, nitap_stage, nitap_flash, nitap_adc | spice/ | Upper levels |
 | nitap_ctrl | rtl/ | Wake, flush, code correction, co-simulated through d_cosim |
