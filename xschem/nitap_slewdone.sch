@@ -28,8 +28,8 @@ C {iopin.sym} 0 -800 0 0 {name=p11 lab=VDD}
 C {iopin.sym} 0 -780 0 0 {name=p12 lab=VSS}
 
 T {Detector AB'CD'} 200 -1000 0 0 0.3 0.3 {}
-T {B and D drive replicas of the output NMOS against a long PMOS load: B reads low while the output NMOS carries less than about 5 uA} 200 -980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -900 0 0 {name=M1 l=1.5u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {B and D drive replicas of the output NMOS against a long PMOS load: B reads low while the output NMOS carries less than about 10 uA} 200 -980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -900 0 0 {name=M1 l=0.7u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -900 0 0 {name=l1 lab=VSS}
 C {lab_pin.sym} 220 -930 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 220 -870 0 0 {name=l3 lab=BB}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 180 -800 0 0 {name=l5 lab=B}
 C {lab_pin.sym} 220 -830 0 0 {name=l6 lab=BB}
 C {lab_pin.sym} 220 -770 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 220 -800 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -900 0 0 {name=M3 l=1.5u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -900 0 0 {name=M3 l=0.7u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -900 0 0 {name=l9 lab=VSS}
 C {lab_pin.sym} 320 -930 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 320 -870 0 0 {name=l11 lab=DB}
@@ -542,13 +542,13 @@ C {lab_pin.sym} 2100 220 0 0 {name=l383 lab=DETB}
 C {lab_pin.sym} 2100 280 0 0 {name=l384 lab=VSS}
 
 T {A and C inputs} 200 600 0 0 0.3 0.3 {}
-T {A replica of the output PMOS against a long NMOS load: A reads high while the output PMOS carries less than about 5 uA} 200 620 0 0 0.2 0.2 {}
+T {A replica of the output PMOS against a long NMOS load: A reads high while the output PMOS carries less than about 10 uA} 200 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 700 0 0 {name=M93 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 700 0 0 {name=l385 lab=A}
 C {lab_pin.sym} 220 670 0 0 {name=l386 lab=VDD}
 C {lab_pin.sym} 220 730 0 0 {name=l387 lab=AL}
 C {lab_pin.sym} 220 700 0 0 {name=l388 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M94 l=4u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M94 l=2u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 800 0 0 {name=l389 lab=VDD}
 C {lab_pin.sym} 220 770 0 0 {name=l390 lab=AL}
 C {lab_pin.sym} 220 830 0 0 {name=l391 lab=VSS}
@@ -568,7 +568,7 @@ C {lab_pin.sym} 380 700 0 0 {name=l401 lab=C}
 C {lab_pin.sym} 420 670 0 0 {name=l402 lab=VDD}
 C {lab_pin.sym} 420 730 0 0 {name=l403 lab=CL}
 C {lab_pin.sym} 420 700 0 0 {name=l404 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=M98 l=4u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=M98 l=2u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 800 0 0 {name=l405 lab=VDD}
 C {lab_pin.sym} 420 770 0 0 {name=l406 lab=CL}
 C {lab_pin.sym} 420 830 0 0 {name=l407 lab=VSS}
@@ -611,7 +611,7 @@ C {lab_pin.sym} 980 800 0 0 {name=l433 lab=ARMB}
 C {lab_pin.sym} 1020 770 0 0 {name=l434 lab=XQ}
 C {lab_pin.sym} 1020 830 0 0 {name=l435 lab=VSS}
 C {lab_pin.sym} 1020 800 0 0 {name=l436 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1100 800 0 0 {name=C9 model=cap_cmim w=1.4e-6 l=1.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 800 0 0 {name=C9 model=cap_cmim w=1.9e-6 l=1.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 770 0 0 {name=l437 lab=XQ}
 C {lab_pin.sym} 1100 830 0 0 {name=l438 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 700 0 0 {name=M106 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
