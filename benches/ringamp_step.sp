@@ -26,8 +26,10 @@ xladder refp refn vdd t75 t70 t65 t60 t55 t50 t45 vdd 0 nitap_ladder
 * Stage 1 drives stage 2 through the real handshake. Stage 2 takes its
 * comparator clock from stage 1's slew-done, samples on stage 1's request
 * and acknowledges it. Nothing acknowledges stage 2, so it amplifies to the
-* end of the run. With hold2 set, stage 2 stays in track as a plain load,
-* and stage 1 then amplifies to the end of the run.
+* end of the run. Stage 3, held in track by its reset, is stage 2's load and
+* its comparators are clocked by stage 2's slew-done. With hold2 set, stage
+* 2 stays in track as a plain load, and stage 1 then amplifies to the end of
+* the run.
 .param vin = 0
 .param hold2 = 0
 vinp  inp_s  0 {0.6 + vin/2}
@@ -40,10 +42,13 @@ xs1 inp inn op1 on1 clk aen rst ack1 sd1 req1 smp1 t65 t55 cm refp refn dzp dzn 
 +   qh1 ql1 qto1 qsd1 idle1 vdd 0 nitap_stage1
 xs2 op1 on1 op2 on2 req1 ack1 0 sd1 sd2 req2 t65 t55 cm refp refn dzp dzn vdd rst2 0
 +   qh2 ql2 qto2 qsd2 idle2 vdd 0 nitap_stage
+xs3 op2 on2 op3 on3 req2 ack3 0 sd2 sd3 req3 t65 t55 cm refp refn dzp dzn vdd vdd 0
++   qh3 ql3 qto3 qsd3 idle3 vdd 0 nitap_stage
 
 * CM_DC starts near its converged value. cap_cmim holds its charge behind a
 * series resistor, so the PDK model's inner node (xc3.1) needs the same value.
 .ic v(xs1.VTOP)={cmdc0} v(xs1.xcmfb.xc3.1)={cmdc0} v(xs2.xcore.VTOP)={cmdc0} v(xs2.xcore.xcmfb.xc3.1)={cmdc0}
++   v(xs3.xcore.VTOP)={cmdc0} v(xs3.xcore.xcmfb.xc3.1)={cmdc0}
 
 .save v(clk) v(inp) v(inn) v(op1) v(on1) v(op2) v(on2) v(sd1) v(req1) v(sd2) v(req2)
 +     v(xs1.TO) v(xs2.TO) v(xs1.DH) v(xs1.DL) v(xs2.DH) v(xs2.DL) v(xs2.TT) v(xs1.TT) v(xs1.CMPCK)

@@ -168,10 +168,12 @@ corner; ringamp_step refers to the run of the repaired circuit with
      - stage_cm_step: a 20 mV input step gives a 21.4 mV output step and
        0.0001 mV of common-mode ringing at tt, and 21.1 mV and 0.045 mV at
        ss_cold. The pilot and adc_fs4 print every stage's common-mode
-       error at slew-done and request. In the 4-conversion pilot from the
-       bench's CM_DC start the error still grew by about 26 mV a stage,
-       from a CM_DC start 17 mV off the new balance point, so the start
-       value was moved to it. The 20 mV window is not shown yet.
+       error at slew-done and request. A first pilot still showed the error
+       growing by about 26 mV a stage, because CM_DC started 17 mV off the
+       new amplifier's balance point. With the start moved to it, the pilot
+       at tt (four conversions) kept every stage within 13.2 mV of VCM at
+       its request and within 22.3 mV at its slew-done (stage 6; 19.2 mV
+       or less in stages 1 to 5).
    * - RV-2
      - blocker
      - The ring amplifier froze anywhere inside a dead zone about 110 mV
@@ -180,19 +182,20 @@ corner; ringamp_step refers to the run of the repaired circuit with
        current mirrors with a floor current set by VDZP and VDZN, so the
        output devices stay in weak inversion at balance, and the enable is
        sequenced so the holds release after the second stage is powered.
-     - ringamp_step: stage-1 residue within 1.9 mV of the ideal at its
-       request over nine inputs (16.3 mV on the first build), against the
-       1 mV design target and the 2 mV limit. Stage 2 is within 17.3 mV
-       (target 2 mV). ss_cold and ff_hot are missed (see the failure note
-       on dead-zone accuracy).
+     - ringamp_step: stage-1 residue within 1.84 mV of the ideal at its
+       request over nine inputs at tt (16.3 mV on the first build), against
+       the 1 mV design target and the 2 mV limit, and 5.28 and 3.33 mV at
+       ss_cold and ff_hot. The stage 2 to 6 cell is still about 10 mV off
+       at tt (target 2 mV).
    * - RV-3
      - blocker
      - Slew-done fired during the slew on large steps.
      - The decode must hold for a tracking delay after arming before the
        latch sets, and A to D are read through replicas of the output
        devices.
-     - ringamp_step: early_q_mv 4.7 mV at stage 1 and 22.0 mV at stage 2
-       (68.7 and 153.8 mV on the first build). ss_cold is missed.
+     - ringamp_step: early_q_mv 5.8 mV at stage 1 and 28.5 mV at stage 2
+       at tt (68.7 and 153.8 mV on the first build), 8.1 mV at ff_hot.
+       ss_cold is missed (73.7 mV).
    * - RV-4
      - blocker
      - Stage 6 never sent its request.
@@ -241,8 +244,9 @@ corner; ringamp_step refers to the run of the repaired circuit with
      - A conversion cost about 3,100 time points and 4.3 minutes of CPU.
      - Defined start, gear at reltol 1e-3 with the clock born digital,
        compact stage control, studies moved to make targets.
-     - make pilot: see the README's benchmark. Not met (about 2,100 time
-       points and 233 s a conversion at tt, 2,373 devices).
+     - make pilot at tt: 2,131 time points, 8,125 iterations and 195 s of
+       CPU a conversion with 2,373 devices, pre-roll 83 s. Not met. The
+       first build's pilot at ff_hot with the digital clock ran clean.
    * - RV-11
      - serious
      - adc_burst ran wake and record in one piece and never finished.
@@ -257,15 +261,17 @@ corner; ringamp_step refers to the run of the repaired circuit with
      - blocker
      - Common-mode capacitors for gain 1 in every stage overran the chain.
      - None in stage 1, C/3 in stages 2 to 6.
-     - ringamp_step at tt: stage 1 6.7 ns, stage 2 5.5 ns. ss_cold stage
-       times are pending with the corners.
+     - ringamp_step: stage 1 6.26 ns and stage 2 5.15 ns at tt, 9.25 ns
+       and 5.97 ns at ss_cold (budget 9.0 and 6.5 ns). The chain at ss_cold
+       is pending with the corners.
    * - RV-14
      - serious
      - Common mode of 40 mV shifted the comparator thresholds by 28 to
        35 mV.
      - Common mode within 20 mV at slew-done and request.
-     - Not met yet: ringamp_step reads 37.6 mV at slew-done and 8.1 mV at
-       the request with CM_DC untrimmed.
+     - Met at the request and not yet at slew-done: the pilot at tt read
+       at most 13.2 mV at the request and 22.3 mV at slew-done (stage 6).
+       ss_cold is pending with the corners.
    * - RV-15
      - serious
      - Common-mode capacitors in stage 1 would spoil mdac_ratio.

@@ -372,32 +372,102 @@ build was run in the same bench at tt only.
 The ss_cold run of A was stopped after four of its nine inputs, whose
 stage-1 errors were 14.4, 36.5, 7.4 and 11.4 mV.
 
+Dead zone narrowed by slew-done
+-------------------------------
+
+A second candidate kept the first build's amplifier and added two things.
+Its enable was sequenced by a local late enable, and the detector's decode
+had to hold for a short delay. On slew-done, transmission gates swapped two
+step nodes from VDZP to VDZN and back, and 26 fF step caps then pulled G2P
+and G2N toward each other, which narrowed the dead zone for fine settling.
+The dead-zone bias was 40 mV a side. Each candidate ran in ringamp_step as
+signoff runs it. The held runs read no ring figure there. Scratch copies
+with the CLK edge measured gave 0.0001 mV at tt and a 279 mV limit cycle at
+ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate, corner
+     - settle_mv
+     - early_q_mv
+     - settle2_mv
+     - early_q2_mv
+     - stage1_ns / stage2_ns
+     - timeouts
+   * - Enable sequenced only, tt
+     - 20.2
+     - 41.5
+     - 144.3
+     - 147.0
+     - 5.70 / 5.17
+     - 4
+   * - Enable sequenced only, ss_cold
+     - 184.3
+     - 123.8
+     - 224.4
+     - 254.7
+     - 10.57 / 6.89
+     - 1
+   * - Narrowed on slew-done, tt
+     - 7.35
+     - 36.7
+     - 13.5
+     - 57.3
+     - 5.86 / 5.16
+     - 0
+   * - Narrowed on slew-done, ss_cold
+     - 240.1
+     - 131.9
+     - 759.6
+     - 432.5
+     - 8.01 / 6.89
+     - 6
+   * - Narrowed on slew-done, ff_hot
+     - 3.79
+     - 81.0
+     - 5.36
+     - 9.14
+     - 4.39 / 3.62
+     - 0
+
+With the enable sequenced, about 35 mV of release offset still reached the
+gates. At tt a step larger than half the bias difference was needed to
+cancel it, and at ss_cold every zone narrowed well below the wide one
+oscillated. Stage 2's comparators kicked stage 1's outputs by about 67 and
+27 mV at slew-done, and the narrowed loop overshot while it recovered. The
+candidate was not kept.
+
+Soft dead zone with the common-mode repair
+------------------------------------------
+
+Cut C was merged with the common-mode capacitors, the linear CMFB sense
+and the compact stage control. In ringamp_step at tt it gave settle_mv
+1.90, early_q_mv 4.7, settle2_mv 17.3 and one stage-2 timeout. A single
+run at -0.12 V showed why. Stage 2's detector never fired, and the timeout
+ended amplification 3.5 ns after AMP and skipped t_d2. At 5 uA the
+replica threshold sits below the output devices' own bias at balance
+(about 6 uA at tt), so the decode could not hold once the output was
+settled. With the replica loads of cut B (about 10 uA) and cut C's other
+values, the same input detected 2.3 ns after AMP and requested 2.1 ns
+later. The stage-2 error at its request fell from 17.3 to about 5 mV. That
+version is committed. Its figures at the three corners are in the README.
+
 Fix
 ---
 
-Not fixed. Cut C is in the schematics. At tt it removes the freeze: every
-stage-1 residue is within 2.6 mV of ideal at the request, the larger
-residues all fall short of it, and the error at slew-done falls from 69 mV
-to 8 mV, inside the stage's time budget. The remaining error grows with
-the residue (about 1 % at 0.23 V), so it is the loop gain near balance,
-which the floor branches lower because their current is not modulated
-(A, with floors a quarter of the size, reaches 1.86 mV). Stage 2 is
-within 8 mV while its output common mode is about 100 mV off at slew-done,
-and its slew-done still comes up to 104 mV early. In the scratch copies
-its decode never went fully false during a short slew, so the qualifying
-delay ran out while the output still moved.
-
-At ff_hot the residue is within 5.3 mV of ideal at slew-done but up to
-45 mV off at the request (0.39 V input), and three runs time out, so the
-output moves away again after slew-done at the fast corner's bias of
-about 5 uA.
-
-At ss_cold every cut fails. The slewing mirror node sits close to the
-detector's threshold, so slew-done fires while the output still moves,
-and the small bias current at 1.08 V recovers from the next stage's
-comparator kick more slowly than t_d2. The next steps are a detector
-threshold that follows the output devices' slew current at each corner
-instead of a fixed current, an output common mode that is held close to
-VCM before slew-done (the stage CMFB), and more loop gain near balance at
-a floor current that still keeps the idle mirror node from drifting, for
-example output devices at L = 0.3u.
+Partly fixed. The soft dead zone of cut C with the replica thresholds of
+cut B is in the schematics. It removes the freeze at every corner. In
+ringamp_step the stage-1 residue is within 1.84 mV of ideal at its request
+at tt, 5.28 mV at ss_cold and 3.33 mV at ff_hot, and within 5.8, 73.7 and
+8.1 mV at slew-done, so the stage-1 limits hold at tt only. The remaining
+tt error grows with the residue (about 0.5 % at 0.38 V), which is the loop
+gain near balance, because the floor branches' current is not modulated.
+The stage 2 to 6 cell, with its lower feedback factor, is several mV from
+its ideal at tt. At ss_cold the slewing mirror node stays close to the
+replica threshold, so slew-done still fires during the slew, and the small
+bias current recovers from the next stage's comparator kick more slowly
+than t_d2. The next steps are a detector threshold that follows the
+output devices' slew current at each corner, more loop gain near balance
+(for example output devices at L = 0.3u), and a comparator with less
+kickback onto the residue.

@@ -55,32 +55,43 @@ upper levels in hand-written SPICE.
 
 ## 2. Results
 
-Every transistor figure below comes from the schematic, with estimated wire loads and
-the PDK's estimate of junction areas, run by `signoff sim signoff/nitap.toml
-BENCH --corner tt,ss_cold,ff_hot`. No figure comes from the model or from an
-extracted layout yet, because neither exists. A row marked pending is on
-signoff/pending. The adc_fs4 figures come from the clean-clone CI run of
-`signoff run signoff/nitap.toml` at tt.
+Every transistor figure below comes from the schematic, with estimated
+wire loads and the PDK's estimate of junction areas. No figure comes from
+the model or from an extracted layout yet, because neither exists. Block
+figures were run by `signoff sim signoff/nitap.toml BENCH --corner CORNER`
+on the circuit as committed. A row marked pending is on signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sndr_fs4_64 (adc_fs4) | at least 44 dB | 26.1 dB (SFDR 32.4 dB, ENOB 4.05) |  |  | pending | CI `signoff run`, tt | schematic |
-| power_20msps (adc_fs4) | at most 1.5 mW | 0.333 mW |  |  | met | CI `signoff run`, tt | schematic |
-| sndr_burst_32 (adc_burst) | at least 41 dB | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 30 min | schematic |
-| timeouts_burst_32 (adc_burst) | at most 0 | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 30 min | schematic |
-| wake_us (adc_burst) | at most 1.5 us | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 30 min | schematic |
-| i_powerdown (adc_pd) | at most 2 uA | 0.090 uA | 0.018 uA | 3.19 uA | pending | `signoff sim`, three corners | schematic |
-| ringamp_settle (ringamp_step) | at most 2 mV | 3.11 mV | 36.5 mV | 0.64 mV | pending | `signoff sim`, three corners | schematic |
-| ringamp_ring (ringamp_step) | at most 1 mV | 0.133 mV | 0.086 mV | 0.029 mV | met | `signoff sim`, three corners | schematic |
-| cmfb_converge (cmfb_start) | at most 1000 ns | 823.8 ns | never | 823.3 ns | pending | `signoff sim`, three corners | schematic |
-| boot_start (boot_start) | at least 0.85 | 0.921 | 0.924 | 0.913 | met | `signoff sim`, three corners | schematic |
-| cmp_offset (cmp_offset, 30 seeds, mean +/- 3 sigma) | +/-40 mV | -19.8 to 31.2 mV | -22.1 to 28.5 mV | -19.4 to 33.7 mV | met | `signoff sim`, three corners | schematic |
-| mdac_ratio (mdac_ratio, 30 seeds, mean +/- 3 sigma) | +/-0.6 % | -0.398 to 0.363 % | -0.395 to 0.365 % | -0.398 to 0.363 % | met | `signoff sim`, three corners | schematic |
-| early_quantization, own row (ringamp_step) | at most 30 mV | 31.2 mV | 48.4 mV | 37.0 mV | pending | `signoff sim`, three corners | schematic |
-| aperture_stage1, own row (ringamp_step) | at most 20 mV | 1.01 mV | 1.24 mV | 0.83 mV | met | `signoff sim`, three corners | schematic |
+| sndr_fs4_64 (adc_fs4) | at least 44 dB | @SNDR@ |  |  | pending | @FS4RUN@ | schematic |
+| power_20msps (adc_fs4) | at most 1.5 mW | @POWER@ |  |  | met | @FS4RUN@ | schematic |
+| sndr_burst_32 (adc_burst) | at least 41 dB | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 10 min | schematic |
+| timeouts_burst_32 (adc_burst) | at most 0 | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 10 min | schematic |
+| wake_us (adc_burst) | at most 1.5 us | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 10 min | schematic |
+| i_powerdown (adc_pd) | at most 2 uA | not rerun | not rerun | 2.63 uA | pending | `signoff sim`, ff_hot | schematic |
+| ringamp_settle (ringamp_step) | at most 2 mV | 1.84 mV | 5.28 mV | 3.33 mV | pending | `signoff sim`, three corners | schematic |
+| ringamp_ring (ringamp_step) | at most 1 mV | 0.0001 mV | 0.211 mV | 0.0001 mV | met | `signoff sim`, three corners | schematic |
+| cmfb_converge (cmfb_start) | at most 1000 ns | never | not rerun | not rerun | pending | `signoff sim`, tt | schematic |
+| boot_start (boot_start) | at least 0.85 | 0.921 | 0.924 | 0.913 | met | `signoff sim` on the first build, cell unchanged | schematic |
+| cmp_offset (cmp_offset, 30 seeds, mean +/- 3 sigma) | +/-40 mV | -19.8 to 31.2 mV | -22.1 to 28.5 mV | -19.4 to 33.7 mV | met | `signoff sim` on the first build, cell unchanged | schematic |
+| mdac_ratio (mdac_ratio, 30 seeds, mean +/- 3 sigma) | +/-0.6 % | -0.398 to 0.363 % | -0.395 to 0.365 % | -0.398 to 0.363 % | met | `signoff sim` on the first build, cell unchanged | schematic |
+| early_quantization, own row (ringamp_step) | at most 30 mV | 5.82 mV | 73.7 mV | 8.05 mV | pending | `signoff sim`, three corners | schematic |
+| aperture_stage1, own row (ringamp_step) | at most 20 mV | 6.52 mV | 10.6 mV | 4.51 mV | met | `signoff sim`, three corners | schematic |
 | ctrl_bench_failures (ctrl_tb, Icarus) | 0 | 0 |  |  | met | `signoff sim`, Icarus | RTL |
 | ctrl_reset_unknowns (ctrl_reset, Icarus) | 0 | 0 |  |  | met | `signoff sim`, Icarus | RTL |
 | model rows, model agreement, control flow |  | not built |  |  | pending | none | none |
+
+ringamp_step also prints the figures of the stage 2 to 6 cell, which no
+locked row holds. They are given below with the same runs.
+
+| Figure | Target | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- |
+| settle2_mv, stage-2 residue at its request against the ideal | 2 mV | 9.72 mV | 134 mV | 11.5 mV |
+| early_q2_mv, stage-2 residue at its slew-done | 30 mV | 28.5 mV | 217 mV | 25.2 mV |
+| cm_req_mv, worst output common mode at the request, CM_DC untrimmed | 20 mV | 8.27 mV | 22.6 mV | 31.2 mV |
+| stage1_ns, CLK fall to stage-1 request | 9.0 ns at ss_cold | 6.26 ns | 9.25 ns | 5.14 ns |
+| stage2_ns, stage-1 request to stage-2 request | 6.5 ns at ss_cold | 5.15 ns | 5.97 ns | 4.05 ns |
+| timeouts over nine inputs, both stages | 0 | 0 | 0 | 0 |
 
 The noise of the sampling network and ring amplifiers is added to the
 whole-converter decks as a seeded trrandom source at the input. Its size is
@@ -88,31 +99,34 @@ an estimate, because transient simulation in ngspice is noiseless.
 
 ## 3. Simulation time
 
-The converter has about 2,500 PSP transistors, and simulation time decides
-what CI can run. The table below gives the runs at tt that finished or were
-stopped, from ngspice's own resource report or the process's CPU time on
-this machine, one thread a run.
+Simulation time decides what CI can run. The benchmark below comes from
+the pilot, `make pilot CORNER=tt`, which stops after the 310 ns pre-roll,
+reports ngspice's resource use, runs four conversions and reports again
+(scripts/pilot_cost.py). Each run uses one thread, beside five to seven
+other runs on this machine's eight cores.
 
-| Run | Simulated | CPU | Note |
-|---|---|---|---|
-| Scratch pilot of the converter, 300 ns and 510 ns runs compared | 4 conversions | 424 s, 106 s a conversion | before KLU and the 0.5 ns step limit, trapezoidal, reltol 1e-3 |
-| adc_fs4, one 16-sample segment | 310 ns pre-roll and 21 conversions | over 96 min, stopped at its 100-minute limit | about 4.5 min a conversion |
-| adc_fs4, eight 8-sample segments side by side | 0.95 us, 19 conversions a segment | about 82 min a segment | about 4.3 min a conversion; every segment then failed at its last step on a fault of the deck, since corrected |
-| Whole CI sign-off run, adc_fs4 beside the block benches | eight segments of 0.957 us and every block bench at three corners | 5,396 s of wall time for the spec group | adc_fs4 set the length |
-| adc_burst | wake and 32-sample record | over 92 min, stopped | not finished |
-| ringamp_step | 3 copies of stages 1 and 2, 100 ns | about 2 min | 1,240 timepoints for one copy |
+| Circuit | Corner | Devices | Time points a conversion | Iterations a conversion | CPU a conversion | Pre-roll CPU |
+| --- | --- | --- | --- | --- | --- | --- |
+| First build, gear at reltol 1e-4 (earlier measurement) | tt | 2,527 | about 3,100 | about 10,500 | about 258 s | about two conversions |
+| Common mode and handshake repaired, first-build ring amplifier | tt | 2,235 | 1,893 | 7,369 | 177 s | 78 s |
+| As committed | tt | 2,373 | 2,131 | 8,125 | 195 s | 83 s |
+| Plan's budget | tt | 1,600 | 1,100 | | 60 s | one conversion |
 
-A timepoint takes about 4.3 Newton iterations and an iteration about 15 ms,
-almost all of it in the PSP model's evaluation. KLU saved about 12%. The
-adc_pilot deck at ss_cold did not finish inside this work and has no figure
-yet.
+The budget is not met. The pre-roll already costs less than one
+conversion, because every whole-converter deck starts with the control
+outputs driven high (so RST holds every stage idle) and CM_DC at its
+converged value. The pilot at ss_cold has not been run on the repaired
+circuit. The first build's pilot at ff_hot, with the clock born digital
+and gear at reltol 1e-3, took 991 s for 510 ns and ran clean.
 
-adc_fs4 is therefore run as eight 8-sample segments side by side
-(scripts/adc_segments.py). Each segment starts with every CM_DC at its
-converged level, takes four warm-up conversions, and shifts the input sine
-by 8 samples, so the eight records join into one coherent 64-sample record.
-adc_burst has to run its wake and its record in one piece and is capped in
-CI, so its rows stay pending until the converter is smaller.
+adc_fs4 is run by scripts/adc_segments.py as four 16-sample segments on
+half the cores. Each segment starts with every CM_DC at its start value,
+takes one warm-up conversion, and shifts the input sine by 16 samples, so
+the four records join into one coherent 64-sample record. The script also
+prints every stage's worst common-mode error at its slew-done and request
+and the count of its requests and timeouts (scripts/stage_stats.py).
+adc_burst still runs its wake and its record in one piece and is cut off in
+CI, so its rows stay pending.
 
 ## 4. Use
 
@@ -122,10 +136,15 @@ SG13G2 PDK under PDK_ROOT. The signoff command's last line is its verdict,
 and only SIGNOFF PASS is signed off.
 
 The typical whole-converter bench, which prints SNDR and writes the spectrum
-plot to build/adc_fs4_spectrum.png, keeps eight cores busy for more than an
-hour:
+plot to build/adc_fs4_spectrum.png, keeps half the cores busy for more than
+an hour:
 
     make adc
+
+Design studies that judge no row run through benches/studies.toml, one
+corner at a time: `make pilot`, `make sweep` (stage-1 residue over the
+input range) and `make noise` (stage-1 noise estimate), with
+`CORNER=ss_cold` or `CORNER=ff_hot` where needed.
 
 The tests:
 
