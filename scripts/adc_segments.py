@@ -121,6 +121,10 @@ def main(argv=None):
             (where / "run.sp").write_text(deck)
             folders.append(where)
 
+        # The shared fixture includes its bias file through $ROOT, which
+        # ngspice reads from the environment in a nested include.
+        environment = dict(os.environ, ROOT=str(root))
+
         # never more ngspice processes than the jobs allowed
         waiting, running, figures = list(folders), [], {}
         while waiting or running:
@@ -128,7 +132,7 @@ def main(argv=None):
                 where = waiting.pop(0)
                 log = open(where / "run.log", "w")
                 running.append((where, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=where, stdout=log,
-                                                             stderr=subprocess.STDOUT)))
+                                                             stderr=subprocess.STDOUT, env=environment)))
             where, log, process = running.pop(0)
             process.wait()
             log.close()
