@@ -7,8 +7,9 @@ burst-mode monitor channel of an optical-link transceiver. It converts a
 within 1.5 us.
 
 Six 1.5-bit flip-around stages and a 2-bit flash form the pipeline. Each
-stage amplifies its residue with two single-ended three-inverter ring
-amplifiers. A slew-done detector decodes the ring amplifiers' inner nodes
+stage amplifies its residue with two single-ended three-stage ring
+amplifiers, whose output devices stay in weak inversion at balance (a soft
+dead zone), so the residue keeps converging after the slew. A slew-done detector decodes the ring amplifiers' inner nodes
 (AB'CD') into a gated latch, and that event clocks the next stage's
 comparators at once (early quantization) while the stage settles for a
 further t_d2. A timeout built from the same device types ends amplification
@@ -103,7 +104,8 @@ Simulation time decides what CI can run. The benchmark below comes from
 the pilot, `make pilot CORNER=tt`, which stops after the 310 ns pre-roll,
 reports ngspice's resource use, runs four conversions and reports again
 (scripts/pilot_cost.py). Each run uses one thread, beside five to seven
-other runs on this machine's eight cores.
+other runs on this machine's eight cores. The two later rows use gear
+integration at reltol 1e-3 with the clock born digital.
 
 | Circuit | Corner | Devices | Time points a conversion | Iterations a conversion | CPU a conversion | Pre-roll CPU |
 | --- | --- | --- | --- | --- | --- | --- |
