@@ -182,20 +182,20 @@ corner; ringamp_step refers to the run of the repaired circuit with
        current mirrors with a floor current set by VDZP and VDZN, so the
        output devices stay in weak inversion at balance, and the enable is
        sequenced so the holds release after the second stage is powered.
-     - ringamp_step: stage-1 residue within 1.84 mV of the ideal at its
-       request over nine inputs at tt (16.3 mV on the first build), against
-       the 1 mV design target and the 2 mV limit, and 5.28 and 3.33 mV at
-       ss_cold and ff_hot. The stage 2 to 6 cell is still about 10 mV off
-       at tt (target 2 mV).
+     - ringamp_step in the clean-clone CI run: stage-1 residue within
+       1.83 mV of the ideal at its request over nine inputs at tt (16.3 mV
+       on the first build), against the 1 mV design target and the 2 mV
+       limit, and 5.16 and 3.33 mV at ss_cold and ff_hot. The stage 2 to 6
+       cell, loaded by stage 3, is 3.75 mV off at tt (target 2 mV).
    * - RV-3
      - blocker
      - Slew-done fired during the slew on large steps.
      - The decode must hold for a tracking delay after arming before the
        latch sets, and A to D are read through replicas of the output
        devices.
-     - ringamp_step: early_q_mv 5.8 mV at stage 1 and 28.5 mV at stage 2
-       at tt (68.7 and 153.8 mV on the first build), 8.1 mV at ff_hot.
-       ss_cold is missed (73.7 mV).
+     - ringamp_step: early_q_mv 5.85 mV at stage 1 and 35.4 mV at stage 2
+       at tt (68.7 and 153.8 mV on the first build), 8.05 mV at ff_hot.
+       ss_cold is missed (74.2 mV).
    * - RV-4
      - blocker
      - Stage 6 never sent its request.
@@ -261,8 +261,8 @@ corner; ringamp_step refers to the run of the repaired circuit with
      - blocker
      - Common-mode capacitors for gain 1 in every stage overran the chain.
      - None in stage 1, C/3 in stages 2 to 6.
-     - ringamp_step: stage 1 6.26 ns and stage 2 5.15 ns at tt, 9.25 ns
-       and 5.97 ns at ss_cold (budget 9.0 and 6.5 ns). The chain at ss_cold
+     - ringamp_step: stage 1 6.27 ns and stage 2 5.75 ns at tt, 9.25 ns
+       and 5.98 ns at ss_cold (budget 9.0 and 6.5 ns). The chain at ss_cold
        is pending with the corners.
    * - RV-14
      - serious

@@ -458,13 +458,14 @@ Fix
 
 Partly fixed. The soft dead zone of cut C with the replica thresholds of
 cut B is in the schematics. It removes the freeze at every corner. In
-ringamp_step the stage-1 residue is within 1.84 mV of ideal at its request
-at tt, 5.28 mV at ss_cold and 3.33 mV at ff_hot, and within 5.8, 73.7 and
-8.1 mV at slew-done, so the stage-1 limits hold at tt only. The remaining
+ringamp_step (clean-clone CI run) the stage-1 residue is within 1.83 mV
+of ideal at its request at tt, 5.16 mV at ss_cold and 3.33 mV at ff_hot,
+and within 5.85, 74.2 and 8.05 mV at slew-done, so the stage-1 limits hold
+at tt only. The remaining
 tt error grows with the residue (about 0.5 % at 0.38 V), which is the loop
 gain near balance, because the floor branches' current is not modulated.
-The stage 2 to 6 cell, with its lower feedback factor, is several mV from
-its ideal at tt. At ss_cold the slewing mirror node stays close to the
+The stage 2 to 6 cell, with its lower feedback factor, is 3.75 mV from its
+ideal at tt. At ss_cold the slewing mirror node stays close to the
 replica threshold, so slew-done still fires during the slew, and the small
 bias current recovers from the next stage's comparator kick more slowly
 than t_d2. The next steps are a detector threshold that follows the

@@ -58,9 +58,11 @@ upper levels in hand-written SPICE.
 
 Every transistor figure below comes from the schematic, with estimated
 wire loads and the PDK's estimate of junction areas. No figure comes from
-the model or from an extracted layout yet, because neither exists. Block
-figures were run by `signoff sim signoff/nitap.toml BENCH --corner CORNER`
-on the circuit as committed. A row marked pending is on signoff/pending.
+the model or from an extracted layout yet, because neither exists. The
+ringamp_step figures come from the clean-clone run of .ci/run (`signoff
+run signoff/nitap.toml`), the i_powerdown and cmfb_converge figures from
+`signoff sim signoff/nitap.toml BENCH --corner CORNER` on the same
+circuit. A row marked pending is on signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -70,28 +72,29 @@ on the circuit as committed. A row marked pending is on signoff/pending.
 | timeouts_burst_32 (adc_burst) | at most 0 | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 10 min | schematic |
 | wake_us (adc_burst) | at most 1.5 us | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 10 min | schematic |
 | i_powerdown (adc_pd) | at most 2 uA | not rerun | not rerun | 2.63 uA | pending | `signoff sim`, ff_hot | schematic |
-| ringamp_settle (ringamp_step) | at most 2 mV | 1.84 mV | 5.28 mV | 3.33 mV | pending | `signoff sim`, three corners | schematic |
-| ringamp_ring (ringamp_step) | at most 1 mV | 0.0001 mV | 0.211 mV | 0.0001 mV | met | `signoff sim`, three corners | schematic |
+| ringamp_settle (ringamp_step) | at most 2 mV | 1.83 mV | 5.16 mV | 3.33 mV | pending | CI `signoff run`, three corners | schematic |
+| ringamp_ring (ringamp_step) | at most 1 mV | 0.0001 mV | 0.209 mV | 0.0001 mV | met | CI `signoff run`, three corners | schematic |
 | cmfb_converge (cmfb_start) | at most 1000 ns | never | not rerun | not rerun | pending | `signoff sim`, tt | schematic |
 | boot_start (boot_start) | at least 0.85 | 0.921 | 0.924 | 0.913 | met | `signoff sim` on the first build, cell unchanged | schematic |
 | cmp_offset (cmp_offset, 30 seeds, mean +/- 3 sigma) | +/-40 mV | -19.8 to 31.2 mV | -22.1 to 28.5 mV | -19.4 to 33.7 mV | met | `signoff sim` on the first build, cell unchanged | schematic |
 | mdac_ratio (mdac_ratio, 30 seeds, mean +/- 3 sigma) | +/-0.6 % | -0.398 to 0.363 % | -0.395 to 0.365 % | -0.398 to 0.363 % | met | `signoff sim` on the first build, cell unchanged | schematic |
-| early_quantization, own row (ringamp_step) | at most 30 mV | 5.82 mV | 73.7 mV | 8.05 mV | pending | `signoff sim`, three corners | schematic |
-| aperture_stage1, own row (ringamp_step) | at most 20 mV | 6.52 mV | 10.6 mV | 4.51 mV | met | `signoff sim`, three corners | schematic |
+| early_quantization, own row (ringamp_step) | at most 30 mV | 5.85 mV | 74.2 mV | 8.05 mV | pending | CI `signoff run`, three corners | schematic |
+| aperture_stage1, own row (ringamp_step) | at most 20 mV | 6.52 mV | 10.6 mV | 4.51 mV | met | CI `signoff run`, three corners | schematic |
 | ctrl_bench_failures (ctrl_tb, Icarus) | 0 | 0 |  |  | met | `signoff sim`, Icarus | RTL |
 | ctrl_reset_unknowns (ctrl_reset, Icarus) | 0 | 0 |  |  | met | `signoff sim`, Icarus | RTL |
 | model rows, model agreement, control flow |  | not built |  |  | pending | none | none |
 
-ringamp_step also prints the figures of the stage 2 to 6 cell, which no
-locked row holds. They are given below with the same runs.
+ringamp_step also prints the figures of the stage 2 to 6 cell (stage 2
+acknowledging stage 1 and loaded by stage 3), which no locked row holds.
+They are given below from the same runs.
 
 | Figure | Target | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| settle2_mv, stage-2 residue at its request against the ideal | 2 mV | 9.72 mV | 134 mV | 11.5 mV |
-| early_q2_mv, stage-2 residue at its slew-done | 30 mV | 28.5 mV | 217 mV | 25.2 mV |
-| cm_req_mv, worst output common mode at the request, CM_DC untrimmed | 20 mV | 8.27 mV | 22.6 mV | 31.2 mV |
-| stage1_ns, CLK fall to stage-1 request | 9.0 ns at ss_cold | 6.26 ns | 9.25 ns | 5.14 ns |
-| stage2_ns, stage-1 request to stage-2 request | 6.5 ns at ss_cold | 5.15 ns | 5.97 ns | 4.05 ns |
+| settle2_mv, stage-2 residue at its request against the ideal | 2 mV | 3.75 mV | 135 mV | 9.81 mV |
+| early_q2_mv, stage-2 residue at its slew-done | 30 mV | 35.4 mV | 267 mV | 29.3 mV |
+| cm_req_mv, worst output common mode at the request, CM_DC untrimmed | 20 mV | 6.35 mV | 29.7 mV | 28.8 mV |
+| stage1_ns, CLK fall to stage-1 request | 9.0 ns at ss_cold | 6.27 ns | 9.25 ns | 5.14 ns |
+| stage2_ns, stage-1 request to stage-2 request | 6.5 ns at ss_cold | 5.75 ns | 5.98 ns | 4.85 ns |
 | timeouts over nine inputs, both stages | 0 | 0 | 0 | 0 |
 
 The noise of the sampling network and ring amplifiers is added to the
