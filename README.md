@@ -59,10 +59,8 @@ upper levels in hand-written SPICE.
 Every transistor figure below comes from the schematic, with estimated
 wire loads and the PDK's estimate of junction areas. No figure comes from
 the model or from an extracted layout yet, because neither exists. The
-ringamp_step figures come from the clean-clone run of .ci/run (`signoff
-run signoff/nitap.toml`), the i_powerdown and cmfb_converge figures from
-`signoff sim signoff/nitap.toml BENCH --corner CORNER` on the same
-circuit. A row marked pending is on signoff/pending.
+figures marked CI come from the clean-clone run of .ci/run (`signoff run
+signoff/nitap.toml`) on the circuit as committed. A row marked pending is on signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -71,10 +69,10 @@ circuit. A row marked pending is on signoff/pending.
 | sndr_burst_32 (adc_burst) | at least 41 dB | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 10 min | schematic |
 | timeouts_burst_32 (adc_burst) | at most 0 | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 10 min | schematic |
 | wake_us (adc_burst) | at most 1.5 us | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 10 min | schematic |
-| i_powerdown (adc_pd) | at most 2 uA | not rerun | not rerun | 2.63 uA | pending | `signoff sim`, ff_hot | schematic |
+| i_powerdown (adc_pd) | at most 2 uA | 0.090 uA | 0.026 uA | 2.60 uA | pending | CI `signoff run`, three corners | schematic |
 | ringamp_settle (ringamp_step) | at most 2 mV | 1.83 mV | 5.16 mV | 3.33 mV | pending | CI `signoff run`, three corners | schematic |
 | ringamp_ring (ringamp_step) | at most 1 mV | 0.0001 mV | 0.209 mV | 0.0001 mV | met | CI `signoff run`, three corners | schematic |
-| cmfb_converge (cmfb_start) | at most 1000 ns | never | not rerun | not rerun | pending | `signoff sim`, tt | schematic |
+| cmfb_converge (cmfb_start) | at most 1000 ns | never | never | never | pending | CI `signoff run`, three corners | schematic |
 | boot_start (boot_start) | at least 0.85 | 0.921 | 0.924 | 0.913 | met | `signoff sim` on the first build, cell unchanged | schematic |
 | cmp_offset (cmp_offset, 30 seeds, mean +/- 3 sigma) | +/-40 mV | -19.8 to 31.2 mV | -22.1 to 28.5 mV | -19.4 to 33.7 mV | met | `signoff sim` on the first build, cell unchanged | schematic |
 | mdac_ratio (mdac_ratio, 30 seeds, mean +/- 3 sigma) | +/-0.6 % | -0.398 to 0.363 % | -0.395 to 0.365 % | -0.398 to 0.363 % | met | `signoff sim` on the first build, cell unchanged | schematic |
