@@ -173,7 +173,9 @@ corner; ringamp_step refers to the run of the repaired circuit with
        new amplifier's balance point. With the start moved to it, the pilot
        at tt (four conversions) kept every stage within 13.2 mV of VCM at
        its request and within 22.3 mV at its slew-done (stage 6; 19.2 mV
-       or less in stages 1 to 5).
+       or less in stages 1 to 5). CI's adc_fs4 run at tt (76 conversions)
+       read at most 18.6 mV at the request, and 27.3 mV (stage 1) and
+       55.7 mV (stage 6) at slew-done.
    * - RV-2
      - blocker
      - The ring amplifier froze anywhere inside a dead zone about 110 mV
@@ -203,8 +205,8 @@ corner; ringamp_step refers to the run of the repaired circuit with
        has arrived. Each register holds the detector's own flag SDF.
      - A scratch deck of stages 5 and 6 with the flash at tt and ss_cold
        gave one R6 and one acknowledge a conversion, the acknowledge 0.23
-       and 0.36 ns after R6. The pilot and adc_fs4 count each stage's
-       requests. In the pilot every stage requested once a conversion.
+       and 0.36 ns after R6. In CI's adc_fs4 run at tt every stage
+       requested 76 times in 76 conversions, with no timeout and no LATE.
    * - RV-5
      - blocker after layout
      - The end-of-chain flag was cleared a few gates after the CLK edge.

@@ -64,8 +64,8 @@ signoff/nitap.toml`) on the circuit as committed. A row marked pending is on sig
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sndr_fs4_64 (adc_fs4) | at least 44 dB | @SNDR@ |  |  | pending | @FS4RUN@ | schematic |
-| power_20msps (adc_fs4) | at most 1.5 mW | @POWER@ |  |  | met | @FS4RUN@ | schematic |
+| sndr_fs4_64 (adc_fs4) | at least 44 dB | 40.57 dB (SFDR 44.9 dB, ENOB 6.45; 26.1 dB on the first build) |  |  | pending | CI `signoff run`, tt | schematic |
+| power_20msps (adc_fs4) | at most 1.5 mW | 0.343 mW |  |  | met | CI `signoff run`, tt | schematic |
 | sndr_burst_32 (adc_burst) | at least 41 dB | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 10 min | schematic |
 | timeouts_burst_32 (adc_burst) | at most 0 | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 10 min | schematic |
 | wake_us (adc_burst) | at most 1.5 us | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 10 min | schematic |
@@ -81,6 +81,13 @@ signoff/nitap.toml`) on the circuit as committed. A row marked pending is on sig
 | ctrl_bench_failures (ctrl_tb, Icarus) | 0 | 0 |  |  | met | `signoff sim`, Icarus | RTL |
 | ctrl_reset_unknowns (ctrl_reset, Icarus) | 0 | 0 |  |  | met | `signoff sim`, Icarus | RTL |
 | model rows, model agreement, control flow |  | not built |  |  | pending | none | none |
+
+The same adc_fs4 run (four segments, 76 conversions a stage) printed for
+every stage one request a conversion, no timeout and no LATE event. The
+worst output common-mode error at the request was 18.6 mV (stage 5), within
+the 20 mV window. At slew-done it was 27.3 mV in stage 1 and 55.7 mV in
+stage 6, and 19.3 mV or less in stages 2 to 5, so the window is not met
+there yet.
 
 ringamp_step also prints the figures of the stage 2 to 6 cell (stage 2
 acknowledging stage 1 and loaded by stage 3), which no locked row holds.
