@@ -2,13 +2,13 @@
 # Makefile    build rules of the NITAP converter
 # ------------------------------------------------------------------------------
 
-LEAVES  := nitap_bootsw nitap_ringamp nitap_cmfb nitap_slewdone nitap_sarm \
+LEAVES  := nitap_bootsw nitap_ringamp nitap_cmfb nitap_slewdone nitap_sarm nitap_fcmp \
            nitap_ladder nitap_mdac1 nitap_mdac nitap_dff nitap_stgctl nitap_core
 NETLIST := build/netlist
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 PYTHON  ?= python3
 
-.PHONY: all deps netlists rtl test adc pilot sweep noise clean
+.PHONY: all deps netlists rtl test adc pilot sweep noise flash clean
 all: netlists rtl
 
 # ==============================================================================
@@ -91,3 +91,8 @@ sweep: all
 
 noise: all
 	signoff sim benches/studies.toml stage1_noise --corner $(CORNER) --out build/studies/noise_$(CORNER)
+
+# Flash decisions against stage 6's settled residue on both sides of each
+# threshold, with stage 6 loaded as in the converter.
+flash: all
+	signoff sim benches/studies.toml flash_step --corner $(CORNER) --out build/studies/flash_$(CORNER)

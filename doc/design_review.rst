@@ -289,3 +289,42 @@ corner; ringamp_step refers to the run of the repaired circuit with
      - t_wake_us measured to DVALID could not fail.
      - A DC input and the first code within 1 LSB of the settled code.
      - Pending, with the corners.
+
+4. Review of the repaired build
+===============================
+
+CI's adc_fs4 record of the repaired circuit at tt (40.57 dB) was read stage
+by stage: each stage's residue at its request from the record's stage
+waveforms, the stage decisions that fit each next residue, and the input
+they and stage 6's residue stand for. Figures are from the schematic at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 28 26 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run and result
+   * - RB-1
+     - blocker
+     - The residues stood for the input within 1.1 mV rms (44.8 dB with an
+       ideal 2-bit quantizer on stage 6's residue), but the flash read its
+       outer thresholds near +/-0.3 V instead of +/-0.2 V: the kick of its
+       first latch moved stage 6's unloaded outputs by about 80 mV while the
+       others still decided, and nothing after the flash absorbs an error.
+     - nitap_fcmp with 2u x 0.2u input pairs for the flash, a dummy stage
+       input on stage 6, the flash clocked by stage 6's request.
+     - ``signoff sim signoff/nitap.toml adc_fs4 --corner tt``: 44.06 dB,
+       SFDR 48.2 dB, no timeout, one request a conversion in every stage.
+       flash_step (study) reads about 20 mV of outer-threshold error where
+       the comparators fire; listed as still open with the comparators'
+       common-mode sensitivity.
+   * - RB-2
+     - serious
+     - Stage 6's common mode was 55.7 mV off at slew-done, because it drove
+       no sampling array.
+     - The dummy stage input of RB-1.
+     - Same run: 38.3 mV at slew-done, 13.7 mV at the request; pending with
+       stage 1's 27.3 mV at slew-done.

@@ -42,6 +42,7 @@ xs6 O5P O5N O6P O6N R5 K6 K7 S5 S6 R6
 * Backend
 * ==============================================================================
 
-xflash O6P O6N S6 R6 K7 R1 EOC FT0 FT1 FT2 T70 T60 T50 VDD VSS nitap_flash
+* The flash decides on stage 6's settled residue, on its request R6.
+xflash O6P O6N R6 R6 K7 R1 EOC FT0 FT1 FT2 T70 T60 T50 VCM VDD VSS nitap_flash
 
 .ends nitap_adc

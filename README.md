@@ -48,6 +48,7 @@ upper levels in hand-written SPICE.
 | nitap_cmfb | xschem leaf | Trapped-charge CMFB on the top-plate reset node CM_DC, linear common-mode sense |
 | nitap_slewdone | xschem leaf | AB'CD' detector on output-device replicas, qualified gated latch, timeout, t_d2 |
 | nitap_sarm | xschem leaf | StrongARM comparator with threshold pair and SR latch |
+| nitap_fcmp | xschem leaf | The flash's StrongARM comparator, small input pairs for low kickback |
 | nitap_ladder | xschem leaf | rsil reference ladder with decoupled taps |
 | nitap_stgctl, nitap_dff | xschem leaf | Compact stage sequencing, handshake and output register in sg13_lv transistors |
 | nitap_core | xschem leaf | Core of stages 2 to 6 |
@@ -64,8 +65,8 @@ signoff/nitap.toml`) on the circuit as committed. A row marked pending is on sig
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sndr_fs4_64 (adc_fs4) | at least 44 dB | 40.57 dB (SFDR 44.9 dB, ENOB 6.45; 26.1 dB on the first build) |  |  | pending | CI `signoff run`, tt | schematic |
-| power_20msps (adc_fs4) | at most 1.5 mW | 0.343 mW |  |  | met | CI `signoff run`, tt | schematic |
+| sndr_fs4_64 (adc_fs4) | at least 44 dB | 44.06 dB (SFDR 48.2 dB, ENOB 7.03; 40.57 dB before the flash repair, 26.1 dB on the first build) |  |  | met | `signoff sim signoff/nitap.toml adc_fs4 --corner tt` | schematic |
+| power_20msps (adc_fs4) | at most 1.5 mW | 0.341 mW |  |  | met | `signoff sim signoff/nitap.toml adc_fs4 --corner tt` | schematic |
 | sndr_burst_32 (adc_burst) | at least 41 dB | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 10 min | schematic |
 | timeouts_burst_32 (adc_burst) | at most 0 | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 10 min | schematic |
 | wake_us (adc_burst) | at most 1.5 us | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 10 min | schematic |
@@ -85,9 +86,12 @@ signoff/nitap.toml`) on the circuit as committed. A row marked pending is on sig
 The same adc_fs4 run (four segments, 76 conversions a stage) printed for
 every stage one request a conversion, no timeout and no LATE event. The
 worst output common-mode error at the request was 18.6 mV (stage 5), within
-the 20 mV window. At slew-done it was 27.3 mV in stage 1 and 55.7 mV in
-stage 6, and 19.3 mV or less in stages 2 to 5, so the window is not met
-there yet.
+the 20 mV window. At slew-done it was 27.3 mV in stage 1 and 38.3 mV in
+stage 6 (55.7 mV before the dummy load), and 19.1 mV or less in stages 2 to
+5, so the window is not met there yet. The flash repair behind the 44.06 dB
+(its own comparator cell, a dummy stage input on stage 6 and a clock on
+stage 6's request) is described in the failure note "Flash thresholds moved
+by its own kickback".
 
 ringamp_step also prints the figures of the stage 2 to 6 cell (stage 2
 acknowledging stage 1 and loaded by stage 3), which no locked row holds.
@@ -153,7 +157,8 @@ an hour:
 
 Design studies that judge no row run through benches/studies.toml, one
 corner at a time: `make pilot`, `make sweep` (stage-1 residue over the
-input range) and `make noise` (stage-1 noise estimate), with
+input range), `make noise` (stage-1 noise estimate) and `make flash`
+(flash decisions against stage 6's settled residue), with
 `CORNER=ss_cold` or `CORNER=ff_hot` where needed.
 
 The tests:
