@@ -123,14 +123,18 @@ integration at reltol 1e-3 with the clock born digital.
 | --- | --- | --- | --- | --- | --- | --- |
 | First build, gear at reltol 1e-4 (earlier measurement) | tt | 2,527 | about 3,100 | about 10,500 | about 258 s | about two conversions |
 | Common mode and handshake repaired, first-build ring amplifier | tt | 2,235 | 1,893 | 7,369 | 177 s | 78 s |
-| As committed | tt | 2,373 | 2,131 | 8,125 | 195 s | 83 s |
+| Before the flash repair | tt | 2,373 | 2,131 | 8,125 | 195 s | 83 s |
+| Flash repair, flash still clocked by slew-done | tt | 2,373 | 2,080 | 7,954 | 208 s | 108 s |
+| As committed, beside a whole CI run | ss_cold | 2,373 | 2,061 | 8,151 | 276 s | 134 s |
 | Plan's budget | tt | 1,600 | 1,100 | | 60 s | one conversion |
 
 The budget is not met. The pre-roll already costs less than one
 conversion, because every whole-converter deck starts with the control
 outputs driven high (so RST holds every stage idle) and CM_DC at its
-converged value. The pilot at ss_cold has not been run on the repaired
-circuit. The first build's pilot at ff_hot, with the clock born digital
+converged value. The ss_cold pilot of the committed circuit gave its
+codes with one request a conversion in every stage and no timeout; its
+common mode was 51.6 mV off at slew-done and 31.5 mV at the request
+(stage 6 and stage 5), which belongs to the corners. The first build's pilot at ff_hot, with the clock born digital
 and gear at reltol 1e-3, took 991 s for 510 ns and ran clean.
 
 adc_fs4 is run by scripts/adc_segments.py as four 16-sample segments on
