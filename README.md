@@ -65,8 +65,8 @@ signoff/nitap.toml`) on the circuit as committed. A row marked pending is on sig
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sndr_fs4_64 (adc_fs4) | at least 44 dB | 44.06 dB (SFDR 48.2 dB, ENOB 7.03; 40.57 dB before the flash repair, 26.1 dB on the first build) |  |  | met | `signoff sim signoff/nitap.toml adc_fs4 --corner tt` | schematic |
-| power_20msps (adc_fs4) | at most 1.5 mW | 0.341 mW |  |  | met | `signoff sim signoff/nitap.toml adc_fs4 --corner tt` | schematic |
+| sndr_fs4_64 (adc_fs4) | at least 44 dB | 44.06 dB (SFDR 48.2 dB, ENOB 7.03; 40.57 dB before the flash repair, 26.1 dB on the first build) |  |  | met | CI `signoff run`, tt, and the same figure from `signoff sim` | schematic |
+| power_20msps (adc_fs4) | at most 1.5 mW | 0.341 mW |  |  | met | CI `signoff run`, tt, and the same figure from `signoff sim` | schematic |
 | sndr_burst_32 (adc_burst) | at least 41 dB | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 10 min | schematic |
 | timeouts_burst_32 (adc_burst) | at most 0 | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 10 min | schematic |
 | wake_us (adc_burst) | at most 1.5 us | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 10 min | schematic |
