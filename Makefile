@@ -2,7 +2,7 @@
 # Makefile    build rules of the NITAP converter
 # ------------------------------------------------------------------------------
 
-LEAVES  := nitap_bootsw nitap_ringamp nitap_cmfb nitap_slewdone nitap_sarm nitap_fcmp \
+LEAVES  := nitap_bootsw nitap_ringamp nitap_cmfb nitap_sddly nitap_slewdone nitap_sarm nitap_fcmp \
            nitap_ladder nitap_mdac1 nitap_mdac nitap_dff nitap_stgctl nitap_core
 NETLIST := build/netlist
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'

@@ -2,10 +2,13 @@
 * adc_common.inc    converter test fixture shared by the whole-converter decks
 * ------------------------------------------------------------------------------
 
-* KLU takes about a tenth off a conversion's CPU time. Gear at reltol 1e-3
-* gave the same codes and stage-1 residues within 2 mV as reltol 1e-4 in a
+* Sparse, ngspice's own solver. With KLU, about a tenth faster, one adc_fs4
+* segment at tt stopped with "Timestep too small" as stage 6 raised its
+* request, and the same deck with Sparse ran past that point (failure note
+* "Whole-converter run stopped by the solver"). Gear at reltol 1e-3 gave the
+* same codes and stage-1 residues within 2 mV as reltol 1e-4 in a
 * 4-conversion pilot, at less than half the time points.
-.option klu method=gear reltol=1e-3
+.option sparse method=gear reltol=1e-3
 
 * ==============================================================================
 * Supplies, references and bias

@@ -7,9 +7,9 @@ E {}
 T {------------------------------------------------------------
 nitap_slewdone.sch    slew-done detector, timeout and delays
 ------------------------------------------------------------} 0 -1300 0 0 0.4 0.4 {}
-T {Every delay is one inverter whose pull-down runs through a long NMOS with its gate at VDD,
-loaded by a cap_cmim. The rising edge is slow and tracks MOS speed. The falling edge is fast,
-so every line is clear within a few hundred ps after AMP falls.} 0 -1200 0 0 0.3 0.3 {}
+T {Every delay is one nitap_sddly cell loaded by its own cap_cmim: an inverter whose pull-down
+runs through a long NMOS with its gate at VDD. The rising edge is slow and tracks MOS speed.
+The falling edge is fast, so every line is clear within a few hundred ps after AMP falls.} 0 -1200 0 0 0.3 0.3 {}
 T {The timeout line starts from the fixed-delay tap, so timeout = fixed delay + second line.} 0 -1120 0 0 0.3 0.3 {}
 T {Measured at tt / ss_cold / ff_hot with 30 fF on SD: fixed delay 1.66 / 2.54 / 1.30 ns,
 timeout 3.35 / 5.00 / 2.75 ns, t_d2 2.06 / 3.02 / 1.71 ns.} 0 -1080 0 0 0.3 0.3 {}
@@ -113,34 +113,17 @@ C {lab_pin.sym} 1020 -770 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1020 -800 0 0 {name=l64 lab=VSS}
 
 T {Arming delay t_d1} 200 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 -600 0 0 {name=l65 lab=AMP}
-C {lab_pin.sym} 220 -630 0 0 {name=l66 lab=VDD}
-C {lab_pin.sym} 220 -570 0 0 {name=l67 lab=X1}
-C {lab_pin.sym} 220 -600 0 0 {name=l68 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -500 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -500 0 0 {name=l69 lab=AMP}
-C {lab_pin.sym} 220 -530 0 0 {name=l70 lab=X1}
-C {lab_pin.sym} 220 -470 0 0 {name=l71 lab=S1}
-C {lab_pin.sym} 220 -500 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=M19 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -400 0 0 {name=l73 lab=VDD}
-C {lab_pin.sym} 220 -430 0 0 {name=l74 lab=S1}
-C {lab_pin.sym} 220 -370 0 0 {name=l75 lab=VSS}
-C {lab_pin.sym} 220 -400 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 300 -500 0 0 {name=C1 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
+T {3.9u: ARM about 1 ns after AMP at tt, so slew-done waits out the start-up
+common-mode swing of small residues; large residues reach the dead zone later} 200 -680 0 0 0.2 0.2 {}
+C {nitap_sddly.sym} 200 -500 0 0 {name=xd1}
+C {lab_pin.sym} 140 -500 0 0 {name=l501 lab=AMP}
+C {lab_pin.sym} 260 -520 0 0 {name=l502 lab=ARM}
+C {lab_pin.sym} 260 -480 0 0 {name=l503 lab=X1}
+C {lab_pin.sym} 200 -560 0 0 {name=l504 lab=VDD}
+C {lab_pin.sym} 200 -440 0 0 {name=l505 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 300 -500 0 0 {name=C1 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -530 0 0 {name=l77 lab=X1}
 C {lab_pin.sym} 300 -470 0 0 {name=l78 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 -600 0 0 {name=l79 lab=X1}
-C {lab_pin.sym} 420 -630 0 0 {name=l80 lab=VDD}
-C {lab_pin.sym} 420 -570 0 0 {name=l81 lab=ARM}
-C {lab_pin.sym} 420 -600 0 0 {name=l82 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -500 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 -500 0 0 {name=l83 lab=X1}
-C {lab_pin.sym} 420 -530 0 0 {name=l84 lab=ARM}
-C {lab_pin.sym} 420 -470 0 0 {name=l85 lab=VSS}
-C {lab_pin.sym} 420 -500 0 0 {name=l86 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -600 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -600 0 0 {name=l87 lab=ARM}
 C {lab_pin.sym} 520 -630 0 0 {name=l88 lab=VDD}
@@ -185,34 +168,15 @@ C {lab_pin.sym} 920 -470 0 0 {name=l117 lab=VSS}
 C {lab_pin.sym} 920 -500 0 0 {name=l118 lab=VSS}
 
 T {Fixed delay} 1100 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -600 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 -600 0 0 {name=l119 lab=AMP}
-C {lab_pin.sym} 1120 -630 0 0 {name=l120 lab=VDD}
-C {lab_pin.sym} 1120 -570 0 0 {name=l121 lab=X2}
-C {lab_pin.sym} 1120 -600 0 0 {name=l122 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -500 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 -500 0 0 {name=l123 lab=AMP}
-C {lab_pin.sym} 1120 -530 0 0 {name=l124 lab=X2}
-C {lab_pin.sym} 1120 -470 0 0 {name=l125 lab=S2}
-C {lab_pin.sym} 1120 -500 0 0 {name=l126 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=M32 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 -400 0 0 {name=l127 lab=VDD}
-C {lab_pin.sym} 1120 -430 0 0 {name=l128 lab=S2}
-C {lab_pin.sym} 1120 -370 0 0 {name=l129 lab=VSS}
-C {lab_pin.sym} 1120 -400 0 0 {name=l130 lab=VSS}
+C {nitap_sddly.sym} 1100 -500 0 0 {name=xd2}
+C {lab_pin.sym} 1040 -500 0 0 {name=l506 lab=AMP}
+C {lab_pin.sym} 1160 -520 0 0 {name=l507 lab=FIXD}
+C {lab_pin.sym} 1160 -480 0 0 {name=l508 lab=X2}
+C {lab_pin.sym} 1100 -560 0 0 {name=l509 lab=VDD}
+C {lab_pin.sym} 1100 -440 0 0 {name=l510 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1200 -500 0 0 {name=C2 model=cap_cmim w=4.3e-6 l=4.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -530 0 0 {name=l131 lab=X2}
 C {lab_pin.sym} 1200 -470 0 0 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -600 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 -600 0 0 {name=l133 lab=X2}
-C {lab_pin.sym} 1320 -630 0 0 {name=l134 lab=VDD}
-C {lab_pin.sym} 1320 -570 0 0 {name=l135 lab=FIXD}
-C {lab_pin.sym} 1320 -600 0 0 {name=l136 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -500 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 -500 0 0 {name=l137 lab=X2}
-C {lab_pin.sym} 1320 -530 0 0 {name=l138 lab=FIXD}
-C {lab_pin.sym} 1320 -470 0 0 {name=l139 lab=VSS}
-C {lab_pin.sym} 1320 -500 0 0 {name=l140 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -600 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -600 0 0 {name=l141 lab=FIXD}
 C {lab_pin.sym} 1420 -630 0 0 {name=l142 lab=VDD}
@@ -299,34 +263,15 @@ C {lab_pin.sym} 620 -70 0 0 {name=l203 lab=VSS}
 C {lab_pin.sym} 620 -100 0 0 {name=l204 lab=VSS}
 
 T {Timeout delay, from the fixed tap} 800 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M51 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 -200 0 0 {name=l205 lab=FIXD}
-C {lab_pin.sym} 820 -230 0 0 {name=l206 lab=VDD}
-C {lab_pin.sym} 820 -170 0 0 {name=l207 lab=X3}
-C {lab_pin.sym} 820 -200 0 0 {name=l208 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=M52 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 -100 0 0 {name=l209 lab=FIXD}
-C {lab_pin.sym} 820 -130 0 0 {name=l210 lab=X3}
-C {lab_pin.sym} 820 -70 0 0 {name=l211 lab=S3}
-C {lab_pin.sym} 820 -100 0 0 {name=l212 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M53 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 0 0 0 {name=l213 lab=VDD}
-C {lab_pin.sym} 820 -30 0 0 {name=l214 lab=S3}
-C {lab_pin.sym} 820 30 0 0 {name=l215 lab=VSS}
-C {lab_pin.sym} 820 0 0 0 {name=l216 lab=VSS}
+C {nitap_sddly.sym} 800 -100 0 0 {name=xd3}
+C {lab_pin.sym} 740 -100 0 0 {name=l511 lab=FIXD}
+C {lab_pin.sym} 860 -120 0 0 {name=l512 lab=TOD}
+C {lab_pin.sym} 860 -80 0 0 {name=l513 lab=X3}
+C {lab_pin.sym} 800 -160 0 0 {name=l514 lab=VDD}
+C {lab_pin.sym} 800 -40 0 0 {name=l515 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=C3 model=cap_cmim w=5.4e-6 l=5.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -130 0 0 {name=l217 lab=X3}
 C {lab_pin.sym} 900 -70 0 0 {name=l218 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=M54 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -200 0 0 {name=l219 lab=X3}
-C {lab_pin.sym} 1020 -230 0 0 {name=l220 lab=VDD}
-C {lab_pin.sym} 1020 -170 0 0 {name=l221 lab=TOD}
-C {lab_pin.sym} 1020 -200 0 0 {name=l222 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M55 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 -100 0 0 {name=l223 lab=X3}
-C {lab_pin.sym} 1020 -130 0 0 {name=l224 lab=TOD}
-C {lab_pin.sym} 1020 -70 0 0 {name=l225 lab=VSS}
-C {lab_pin.sym} 1020 -100 0 0 {name=l226 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -200 0 0 {name=M56 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 -200 0 0 {name=l227 lab=TOD}
 C {lab_pin.sym} 1120 -230 0 0 {name=l228 lab=VDD}
@@ -433,34 +378,15 @@ C {lab_pin.sym} 420 330 0 0 {name=l305 lab=VSS}
 C {lab_pin.sym} 420 300 0 0 {name=l306 lab=VSS}
 
 T {Fine-settling delay t_d2} 600 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=M76 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 200 0 0 {name=l307 lab=SDN}
-C {lab_pin.sym} 620 170 0 0 {name=l308 lab=VDD}
-C {lab_pin.sym} 620 230 0 0 {name=l309 lab=X4}
-C {lab_pin.sym} 620 200 0 0 {name=l310 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M77 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 300 0 0 {name=l311 lab=SDN}
-C {lab_pin.sym} 620 270 0 0 {name=l312 lab=X4}
-C {lab_pin.sym} 620 330 0 0 {name=l313 lab=S4}
-C {lab_pin.sym} 620 300 0 0 {name=l314 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M78 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 400 0 0 {name=l315 lab=VDD}
-C {lab_pin.sym} 620 370 0 0 {name=l316 lab=S4}
-C {lab_pin.sym} 620 430 0 0 {name=l317 lab=VSS}
-C {lab_pin.sym} 620 400 0 0 {name=l318 lab=VSS}
+C {nitap_sddly.sym} 600 300 0 0 {name=xd4}
+C {lab_pin.sym} 540 300 0 0 {name=l516 lab=SDN}
+C {lab_pin.sym} 660 280 0 0 {name=l517 lab=SDD}
+C {lab_pin.sym} 660 320 0 0 {name=l518 lab=X4}
+C {lab_pin.sym} 600 240 0 0 {name=l519 lab=VDD}
+C {lab_pin.sym} 600 360 0 0 {name=l520 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 700 300 0 0 {name=C4 model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 270 0 0 {name=l319 lab=X4}
 C {lab_pin.sym} 700 330 0 0 {name=l320 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=M79 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 200 0 0 {name=l321 lab=X4}
-C {lab_pin.sym} 820 170 0 0 {name=l322 lab=VDD}
-C {lab_pin.sym} 820 230 0 0 {name=l323 lab=SDD}
-C {lab_pin.sym} 820 200 0 0 {name=l324 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M80 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 300 0 0 {name=l325 lab=X4}
-C {lab_pin.sym} 820 270 0 0 {name=l326 lab=SDD}
-C {lab_pin.sym} 820 330 0 0 {name=l327 lab=VSS}
-C {lab_pin.sym} 820 300 0 0 {name=l328 lab=VSS}
 
 T {REQ output, at once on timeout} 1000 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=M81 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -1,0 +1,51 @@
+Whole-converter run stopped by the solver
+=========================================
+
+Symptom
+-------
+
+``signoff sim signoff/nitap.toml adc_fs4 --corner tt`` on the circuit with
+the longer arming delay (schematic) stopped segment 1 of its four at
+489.497 ns with ``Timestep too small; timestep = 6.25e-22: cause
+unrecorded``, and adc_segments failed the bench. Stage 6 was 1.9 ns past
+its slew-done, and its fine-settling line had just begun to raise the
+request; no bridge input of the control block was near its threshold, and
+no node was outside the rails by more than the bootstrap gates. The flash
+design clocked by slew-done had stopped the same way in two segments of
+four (failure note "Flash thresholds moved by its own kickback"), both near
+stage 6's request.
+
+Cause
+-----
+
+Not found. The step before the stop was 144 ps into an ordinary inverter
+transition, and ngspice then cut the step by eight each time down to
+6.25e-22 s without converging, so the state that it had accepted had no
+solution close to it. The deck with every node saved stopped at the same
+time, so the stop is repeatable for a given step sequence.
+
+Attempts
+--------
+
+Each attempt is segment 1's deck as run, from time zero, on this machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - None, every node saved
+     - Stopped at 489.497 ns, as in the bench.
+   * - Sparse instead of KLU
+     - Ran past 489.5 ns (see below for the full segment).
+   * - KLU, largest step 0.25 ns instead of 0.5 ns
+     - Ran past 489.5 ns (see below for the full segment).
+
+Fix
+---
+
+The whole-converter fixture uses Sparse, ngspice's own solver, instead of
+KLU, at the same gear integration and reltol 1e-3. KLU was chosen only for
+about a tenth less CPU time. No run shows that Sparse
+cannot stop the same way; every whole-converter run after this change is
+read for it.
