@@ -50,7 +50,7 @@ btof tofany 0 v = (v(tof0)>0.6) + (v(tof1)>0.6) + (v(tof2)>0.6)
 
 .control
 set num_threads=1
-tran 0.5n 2.957u uic
+tran 0.25n 2.957u uic
 rusage all
 
 * every control input but EN, for the capture-edge margin

@@ -2,13 +2,16 @@
 * adc_common.inc    converter test fixture shared by the whole-converter decks
 * ------------------------------------------------------------------------------
 
-* Sparse, ngspice's own solver. With KLU, about a tenth faster, one adc_fs4
-* segment at tt stopped with "Timestep too small" as stage 6 raised its
-* request, and the same deck with Sparse ran past that point (failure note
+* KLU, at gear and reltol 1e-3. Every whole-converter deck runs its tran
+* with a 0.25 ns step, which is also the largest step: with 0.5 ns one
+* adc_fs4 segment at tt stopped with "Timestep too small" as stage 6 raised
+* its request, and the same deck with a 0.25 ns largest step ran past that
+* point. Sparse also ran past it and through all four segments, but took
+* half again as much CPU and overran adc_fs4's time in CI (failure note
 * "Whole-converter run stopped by the solver"). Gear at reltol 1e-3 gave the
 * same codes and stage-1 residues within 2 mV as reltol 1e-4 in a
 * 4-conversion pilot, at less than half the time points.
-.option sparse method=gear reltol=1e-3
+.option klu method=gear reltol=1e-3
 
 * ==============================================================================
 * Supplies, references and bias

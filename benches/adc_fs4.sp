@@ -54,7 +54,7 @@ ven en 0 pwl(0 0 80n 0 80.1n {vddd})
 
 .control
 set num_threads=1
-tran 0.5n 1.31u uic
+tran 0.25n 1.31u uic
 rusage all
 
 * every stage's outputs, slew-done, request and timeout, for the per-stage

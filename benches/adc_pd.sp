@@ -32,7 +32,7 @@ ven  en    0 dc 0
 * after the control block has powered everything down.
 .control
 set num_threads=1
-tran 0.5n 1.06u uic
+tran 0.25n 1.06u uic
 meas tran ivdd  avg i(vdda)  from=0.56u to=1.06u
 meas tran irefp avg i(vrefp) from=0.56u to=1.06u
 meas tran irefn avg i(vrefn) from=0.56u to=1.06u

@@ -39,7 +39,7 @@ ven en 0 pwl(0 0 80n 0 80.1n {vddd})
 .control
 set num_threads=1
 stop when time > 310n
-tran 0.5n 510n uic
+tran 0.25n 510n uic
 rusage time totiter traniter tranpoints
 delete all
 resume

@@ -195,9 +195,10 @@ corner; ringamp_step refers to the run of the repaired circuit with
      - The decode must hold for a tracking delay after arming before the
        latch sets, and A to D are read through replicas of the output
        devices.
-     - ringamp_step: early_q_mv 5.85 mV at stage 1 and 35.4 mV at stage 2
-       at tt (68.7 and 153.8 mV on the first build), 8.05 mV at ff_hot.
-       ss_cold is missed (74.2 mV).
+     - ringamp_step in the clean-clone CI run: early_q_mv 5.72 mV at stage
+       1 and 13.5 mV at stage 2 at tt with the longer arming delay of RB-3
+       (68.7 and 153.8 mV on the first build), 8.07 mV at ff_hot. ss_cold is
+       missed (74.1 mV).
    * - RV-4
      - blocker
      - Stage 6 never sent its request.
@@ -271,8 +272,9 @@ corner; ringamp_step refers to the run of the repaired circuit with
      - Common mode of 40 mV shifted the comparator thresholds by 28 to
        35 mV.
      - Common mode within 20 mV at slew-done and request.
-     - Met at the request and not yet at slew-done: the pilot at tt read
-       at most 13.2 mV at the request and 22.3 mV at slew-done (stage 6).
+     - Met at tt: the four segment records of CI's adc_fs4 run with the
+       longer arming delay (which finished after the bench's time-out, see
+       RB-4) read at most 19.7 mV at slew-done and 17.4 mV at the request.
        ss_cold is pending with the corners.
    * - RV-15
      - serious
@@ -328,3 +330,24 @@ they and stage 6's residue stand for. Figures are from the schematic at tt.
      - The dummy stage input of RB-1.
      - Same run: 38.3 mV at slew-done, 13.7 mV at the request; pending with
        stage 1's 27.3 mV at slew-done.
+   * - RB-3
+     - serious
+     - Slew-done fired about 1 ns into amplification for small residues,
+       at the top of the start-up common-mode swing of both halves: 27.3 mV
+       at stage 1's slew-done and 38.3 mV at stage 6's.
+     - The arming delay t_d1 on the long pull-down of the other delay lines
+       (one delay cell, nitap_sddly), ARM about 1 ns after AMP at tt.
+     - ringamp_step in CI: 11.6 mV at stage 1's slew-done (22.9 mV before),
+       settle_mv 1.83 mV, early_q_mv 5.72 mV. adc_fs4 segment records as in
+       RV-14: 44.65 dB, SFDR 50.4 dB. At ss_cold the stage 2 to 6 cell
+       requests 7.19 to 8.72 ns after stage 1 (5.98 ns before), pending
+       with the corners.
+   * - RB-4
+     - serious
+     - With KLU one adc_fs4 segment stopped with "Timestep too small" at
+       stage 6's request; with Sparse the whole record ran clean but
+       overran the bench's 115 minutes in CI.
+     - KLU with a 0.25 ns largest step in every whole-converter deck.
+     - The failing segment ran past the stop with it; no complete adc_fs4
+       run of this setting has finished yet, so sndr_fs4_64 and
+       power_20msps are pending as not measured.

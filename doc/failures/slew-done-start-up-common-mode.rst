@@ -63,8 +63,11 @@ In ``signoff sim signoff/nitap.toml adc_fs4 --corner tt`` on this circuit,
 segment 0 (19 conversions) kept every stage within 17.3 mV of VCM at
 slew-done and 17.6 mV at the request, stage 1 within 8.8 mV, with one
 request a conversion and no timeout; segment 1 stopped early in the solver
-(failure note "Whole-converter run stopped by the solver"). The whole
-record is read again in CI's run.
+(failure note "Whole-converter run stopped by the solver"). CI's run of
+the same circuit with the Sparse solver finished all four segments after the
+bench's 115 minutes; their records, read with the project's scripts, give
+every stage within 19.7 mV of VCM at slew-done (stage 1 9.7 mV) and 17.4 mV
+at the request, one request a conversion, no timeout, and 44.65 dB.
 
 At ss_cold (ringamp_step, schematic) the stage 2 to 6 cell already fired
 slew-done as soon as its detector was armed, whatever the residue, and

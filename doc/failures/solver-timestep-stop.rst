@@ -37,15 +37,20 @@ Each attempt is segment 1's deck as run, from time zero, on this machine.
    * - None, every node saved
      - Stopped at 489.497 ns, as in the bench.
    * - Sparse instead of KLU
-     - Ran past 489.5 ns (see below for the full segment).
+     - Ran past 489.5 ns. In CI's run (clean clone, all four segments with
+       Sparse) every segment ran to its end with no solver stop, but the
+       bench took more than its 115 minutes: the pilot at tt read 369 s of
+       CPU a conversion with Sparse against 246 s with KLU, at the same
+       time points.
    * - KLU, largest step 0.25 ns instead of 0.5 ns
-     - Ran past 489.5 ns (see below for the full segment).
+     - Ran past 489.5 ns with no solver stop; the run was ended after about
+       an hour of CPU, before the end of the segment, to free its core.
 
 Fix
 ---
 
-The whole-converter fixture uses Sparse, ngspice's own solver, instead of
-KLU, at the same gear integration and reltol 1e-3. KLU was chosen only for
-about a tenth less CPU time. No run shows that Sparse
-cannot stop the same way; every whole-converter run after this change is
-read for it.
+The whole-converter decks keep KLU and run their tran with a 0.25 ns step,
+which also sets the largest step to 0.25 ns (it was 0.5 ns). In the failing
+segment steps above 0.25 ns made up 1.5 % of the time points. No run shows
+that this setting cannot stop the same way, no complete adc_fs4 run with it
+has finished yet, and every whole-converter run is read for it.

@@ -46,7 +46,8 @@ upper levels in hand-written SPICE.
 | nitap_mdac1, nitap_mdac | xschem leaf | Flip-around arrays of cap_cmim with their switches; nitap_mdac adds the common-mode capacitors of stages 2 to 6 |
 | nitap_ringamp | xschem leaf | Single-ended three-stage ring amplifier, soft dead zone through mirrored output bias |
 | nitap_cmfb | xschem leaf | Trapped-charge CMFB on the top-plate reset node CM_DC, linear common-mode sense |
-| nitap_slewdone | xschem leaf | AB'CD' detector on output-device replicas, qualified gated latch, timeout, t_d2 |
+| nitap_slewdone | xschem leaf | AB'CD' detector on output-device replicas, qualified gated latch armed after t_d1, timeout, t_d2 |
+| nitap_sddly | xschem leaf | The detector's delay cell: an inverter with a long pull-down, its capacitor outside, used by all four delay lines |
 | nitap_sarm | xschem leaf | StrongARM comparator with threshold pair and SR latch |
 | nitap_fcmp | xschem leaf | The flash's StrongARM comparator, small input pairs for low kickback |
 | nitap_ladder | xschem leaf | rsil reference ladder with decoupled taps |
@@ -65,33 +66,40 @@ signoff/nitap.toml`) on the circuit as committed. A row marked pending is on sig
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sndr_fs4_64 (adc_fs4) | at least 44 dB | 44.06 dB (SFDR 48.2 dB, ENOB 7.03; 40.57 dB before the flash repair, 26.1 dB on the first build) |  |  | met | CI `signoff run`, tt, and the same figure from `signoff sim` | schematic |
-| power_20msps (adc_fs4) | at most 1.5 mW | 0.341 mW |  |  | met | CI `signoff run`, tt, and the same figure from `signoff sim` | schematic |
+| sndr_fs4_64 (adc_fs4) | at least 44 dB | 44.65 dB (SFDR 50.4 dB, ENOB 7.13; 44.06 dB before the longer arming delay, 26.1 dB on the first build) |  |  | pending: not measured in CI, the bench overran its 115 minutes | CI `signoff run` of the circuit with the longer arming delay and Sparse; all four segments finished after the time-out, figure from their records (see below) | schematic |
+| power_20msps (adc_fs4) | at most 1.5 mW | 0.360 mW |  |  | pending: not measured in CI, as above | same run and records | schematic |
 | sndr_burst_32 (adc_burst) | at least 41 dB | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 10 min | schematic |
 | timeouts_burst_32 (adc_burst) | at most 0 | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 10 min | schematic |
 | wake_us (adc_burst) | at most 1.5 us | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 10 min | schematic |
-| i_powerdown (adc_pd) | at most 2 uA | 0.090 uA | 0.026 uA | 2.60 uA | pending | CI `signoff run`, three corners | schematic |
-| ringamp_settle (ringamp_step) | at most 2 mV | 1.83 mV | 5.16 mV | 3.33 mV | pending | CI `signoff run`, three corners | schematic |
-| ringamp_ring (ringamp_step) | at most 1 mV | 0.0001 mV | 0.209 mV | 0.0001 mV | met | CI `signoff run`, three corners | schematic |
+| i_powerdown (adc_pd) | at most 2 uA | 0.094 uA | 0.026 uA | 2.64 uA | pending | CI `signoff run`, three corners | schematic |
+| ringamp_settle (ringamp_step) | at most 2 mV | 1.83 mV | 7.03 mV | 3.33 mV | pending | CI `signoff run`, three corners | schematic |
+| ringamp_ring (ringamp_step) | at most 1 mV | 0.0001 mV | 0.213 mV | 0.0001 mV | met | CI `signoff run`, three corners | schematic |
 | cmfb_converge (cmfb_start) | at most 1000 ns | never | never | never | pending | CI `signoff run`, three corners | schematic |
 | boot_start (boot_start) | at least 0.85 | 0.921 | 0.924 | 0.913 | met | `signoff sim` on the first build, cell unchanged | schematic |
 | cmp_offset (cmp_offset, 30 seeds, mean +/- 3 sigma) | +/-40 mV | -19.8 to 31.2 mV | -22.1 to 28.5 mV | -19.4 to 33.7 mV | met | `signoff sim` on the first build, cell unchanged | schematic |
 | mdac_ratio (mdac_ratio, 30 seeds, mean +/- 3 sigma) | +/-0.6 % | -0.398 to 0.363 % | -0.395 to 0.365 % | -0.398 to 0.363 % | met | `signoff sim` on the first build, cell unchanged | schematic |
-| early_quantization, own row (ringamp_step) | at most 30 mV | 5.85 mV | 74.2 mV | 8.05 mV | pending | CI `signoff run`, three corners | schematic |
+| early_quantization, own row (ringamp_step) | at most 30 mV | 5.72 mV | 74.1 mV | 8.07 mV | pending | CI `signoff run`, three corners | schematic |
 | aperture_stage1, own row (ringamp_step) | at most 20 mV | 6.52 mV | 10.6 mV | 4.51 mV | met | CI `signoff run`, three corners | schematic |
 | ctrl_bench_failures (ctrl_tb, Icarus) | 0 | 0 |  |  | met | `signoff sim`, Icarus | RTL |
 | ctrl_reset_unknowns (ctrl_reset, Icarus) | 0 | 0 |  |  | met | `signoff sim`, Icarus | RTL |
 | model rows, model agreement, control flow |  | not built |  |  | pending | none | none |
 
-The same adc_fs4 run (four segments, 76 conversions a stage) printed for
-every stage one request a conversion, no timeout and no LATE event. The
-worst output common-mode error at the request was 18.6 mV (stage 5), within
-the 20 mV window. At slew-done it was 27.3 mV in stage 1 and 38.3 mV in
-stage 6 (55.7 mV before the dummy load), and 19.1 mV or less in stages 2 to
-5, so the window is not met there yet. The flash repair behind the 44.06 dB
-(its own comparator cell, a dummy stage input on stage 6 and a clock on
-stage 6's request) is described in the failure note "Flash thresholds moved
-by its own kickback".
+CI's adc_fs4 run of the circuit with the longer arming delay (clean clone,
+the whole-converter fixture on Sparse) ran all four segments to their end
+with no solver stop, but after the bench's 115 minutes, so signoff recorded
+no figure. The figures above and here were computed from the four segment
+records of that run with the project's own scripts (the join of
+scripts/adc_segments.py, scripts/stage_stats.py and scripts/fft.py), not by
+signoff. Every stage requested 76 times in 76 conversions, with no timeout
+and no LATE event. The worst output common-mode error was 19.7 mV at
+slew-done (stage 6; stage 1 9.7 mV) and 17.4 mV at the request (stage 5),
+within the 20 mV window (27.3 mV in stage 1 and 38.3 mV in stage 6 at
+slew-done before the longer arming delay, failure note "Slew-done fired
+inside the start-up common-mode swing"). The fixture is now back on KLU
+with a 0.25 ns step (failure note "Whole-converter run stopped by the
+solver"), and no complete adc_fs4 run of that setting has finished yet. The
+flash repair behind the earlier 44.06 dB is described in the failure note
+"Flash thresholds moved by its own kickback".
 
 ringamp_step also prints the figures of the stage 2 to 6 cell (stage 2
 acknowledging stage 1 and loaded by stage 3), which no locked row holds.
@@ -99,11 +107,12 @@ They are given below from the same runs.
 
 | Figure | Target | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| settle2_mv, stage-2 residue at its request against the ideal | 2 mV | 3.75 mV | 135 mV | 9.81 mV |
-| early_q2_mv, stage-2 residue at its slew-done | 30 mV | 35.4 mV | 267 mV | 29.3 mV |
-| cm_req_mv, worst output common mode at the request, CM_DC untrimmed | 20 mV | 6.35 mV | 29.7 mV | 28.8 mV |
-| stage1_ns, CLK fall to stage-1 request | 9.0 ns at ss_cold | 6.27 ns | 9.25 ns | 5.14 ns |
-| stage2_ns, stage-1 request to stage-2 request | 6.5 ns at ss_cold | 5.75 ns | 5.98 ns | 4.85 ns |
+| settle2_mv, stage-2 residue at its request against the ideal | 2 mV | 3.77 mV | 130 mV | 9.84 mV |
+| early_q2_mv, stage-2 residue at its slew-done | 30 mV | 13.5 mV | 179 mV | 29.4 mV |
+| cm_sd_mv, worst output common mode at slew-done, CM_DC untrimmed | 20 mV | 11.6 mV | 42.0 mV | 40.1 mV |
+| cm_req_mv, worst output common mode at the request, CM_DC untrimmed | 20 mV | 6.40 mV | 19.5 mV | 28.8 mV |
+| stage1_ns, CLK fall to stage-1 request | 9.0 ns at ss_cold | 6.26 ns | 9.25 ns | 5.14 ns |
+| stage2_ns, stage-1 request to stage-2 request | 6.5 ns at ss_cold | 5.75 ns | 8.72 ns | 4.85 ns |
 | timeouts over nine inputs, both stages | 0 | 0 | 0 | 0 |
 
 The noise of the sampling network and ring amplifiers is added to the
@@ -125,13 +134,19 @@ integration at reltol 1e-3 with the clock born digital.
 | Common mode and handshake repaired, first-build ring amplifier | tt | 2,235 | 1,893 | 7,369 | 177 s | 78 s |
 | Before the flash repair | tt | 2,373 | 2,131 | 8,125 | 195 s | 83 s |
 | Flash repair, flash still clocked by slew-done | tt | 2,373 | 2,080 | 7,954 | 208 s | 108 s |
-| As committed, beside a whole CI run | ss_cold | 2,373 | 2,061 | 8,151 | 276 s | 134 s |
+| Flash repair, beside a whole CI run | ss_cold | 2,373 | 2,061 | 8,151 | 276 s | 134 s |
+| Longer arming delay, KLU | tt | 2,373 | 2,283 | 8,815 | 246 s | 101 s |
+| As committed: longer arming delay, Sparse | tt | 2,373 | 2,291 | 8,803 | 369 s | 157 s |
 | Plan's budget | tt | 1,600 | 1,100 | | 60 s | one conversion |
 
+The two latest rows each ran beside four adc_fs4 segments and one or two
+other runs. Sparse, which the whole-converter fixture now uses because a
+KLU run stopped in the solver (failure note "Whole-converter run stopped by
+the solver"), takes half again as much CPU as KLU at the same time points.
 The budget is not met. The pre-roll already costs less than one
 conversion, because every whole-converter deck starts with the control
 outputs driven high (so RST holds every stage idle) and CM_DC at its
-converged value. The ss_cold pilot of the committed circuit gave its
+converged value. The ss_cold pilot of the flash repair gave its
 codes with one request a conversion in every stage and no timeout; its
 common mode was 51.6 mV off at slew-done and 31.5 mV at the request
 (stage 6 and stage 5), which belongs to the corners. The first build's pilot at ff_hot, with the clock born digital
