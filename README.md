@@ -135,14 +135,16 @@ integration at reltol 1e-3 with the clock born digital.
 | Before the flash repair | tt | 2,373 | 2,131 | 8,125 | 195 s | 83 s |
 | Flash repair, flash still clocked by slew-done | tt | 2,373 | 2,080 | 7,954 | 208 s | 108 s |
 | Flash repair, beside a whole CI run | ss_cold | 2,373 | 2,061 | 8,151 | 276 s | 134 s |
-| Longer arming delay, KLU | tt | 2,373 | 2,283 | 8,815 | 246 s | 101 s |
-| As committed: longer arming delay, Sparse | tt | 2,373 | 2,291 | 8,803 | 369 s | 157 s |
+| Longer arming delay, KLU, 0.5 ns step | tt | 2,373 | 2,283 | 8,815 | 246 s | 101 s |
+| Longer arming delay, Sparse, 0.5 ns step | tt | 2,373 | 2,291 | 8,803 | 369 s | 157 s |
+| As committed: longer arming delay, KLU, 0.25 ns step, beside a whole CI run | tt | 2,373 | 2,309 | 8,827 | 288 s | 166 s |
 | Plan's budget | tt | 1,600 | 1,100 | | 60 s | one conversion |
 
 The two latest rows each ran beside four adc_fs4 segments and one or two
-other runs. Sparse, which the whole-converter fixture now uses because a
-KLU run stopped in the solver (failure note "Whole-converter run stopped by
-the solver"), takes half again as much CPU as KLU at the same time points.
+other runs. Sparse, tried because a KLU run stopped in the solver (failure
+note "Whole-converter run stopped by the solver"), takes half again as much
+CPU as KLU at the same time points, so the decks now use KLU with a 0.25 ns
+step.
 The budget is not met. The pre-roll already costs less than one
 conversion, because every whole-converter deck starts with the control
 outputs driven high (so RST holds every stage idle) and CM_DC at its
