@@ -15,8 +15,8 @@ NITAP adc_fs4: 64-sample coherent sine at -1 dBFS near fs/4, typical
 
 * 15 cycles in 64 samples at 20 MS/s (fin = 4.6875 MHz), -1 dBFS of the
 * 0.8 V differential full scale. scripts/adc_segments.py runs this deck as
-* four segments side by side and sets segment_shift, which advances the sine
-* by 16 samples a segment, so the four records join into one.
+* eight segments side by side and sets segment_shift, which advances the
+* sine by 8 samples a segment, so the eight records join into one.
 .param ampdiff   = 0.3565
 .param segment_shift = 0
 * Input noise a side, from stage1_noise at tt (sampled kT/C plus an equal
@@ -39,7 +39,7 @@ ven en 0 pwl(0 0 80n 0 80.1n {vddd})
 +   v(xadc.xs4.xcore.xcmfb.xc3.1)={cmdc0} v(xadc.xs5.xcore.xcmfb.xc3.1)={cmdc0} v(xadc.xs6.xcore.xcmfb.xc3.1)={cmdc0}
 +   v(xadc.xs4.xcore.VTOP)={cmdc0} v(xadc.xs5.xcore.VTOP)={cmdc0} v(xadc.xs6.xcore.VTOP)={cmdc0}
 
-.save v(code) v(dvalid) v(late) v(idle6) v(clk) v(vdd) i(vdda) i(vrefp) i(vrefn) i(vcm)
+.save v(code) v(dvalid) v(late) v(idle6) v(clk) v(xadc.K7) v(vdd) i(vdda) i(vrefp) i(vrefn) i(vcm)
 +     i(vdzp) i(vdzn)
 +     v(xadc.O1P) v(xadc.O1N) v(xadc.S1) v(xadc.R1) v(xadc.xs1.TO)
 +     v(xadc.O2P) v(xadc.O2N) v(xadc.S2) v(xadc.R2) v(xadc.xs2.TO)
@@ -54,14 +54,14 @@ ven en 0 pwl(0 0 80n 0 80.1n {vddd})
 
 .control
 set num_threads=1
-tran 0.25n 1.31u uic
+tran 0.25n 0.91u uic
 rusage all
 
 * every stage's outputs, slew-done, request and timeout, for the per-stage
 * common-mode and handshake figures of scripts/stage_stats.py
 set wr_singlescale
 set wr_vecnames
-wrdata stages.txt v(vdd)
+wrdata stages.txt v(vdd) v(clk) v(xadc.K7)
 + v(xadc.O1P) v(xadc.O1N) v(xadc.S1) v(xadc.R1) v(xadc.xs1.TO)
 + v(xadc.O2P) v(xadc.O2N) v(xadc.S2) v(xadc.R2) v(xadc.xs2.TO)
 + v(xadc.O3P) v(xadc.O3N) v(xadc.S3) v(xadc.R3) v(xadc.xs3.TO)
@@ -74,7 +74,7 @@ echo "# time_ns code dvalid late" > codes.txt
 let k = 0
 let lates = 0
 let tracks = 0
-while k < 25
+while k < 17
   let tk = 85e-9 + k*50e-9
   meas tran c find v(code) at=$&tk
   meas tran dv find v(dvalid) at=$&tk

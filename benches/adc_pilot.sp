@@ -24,7 +24,7 @@ ven en 0 pwl(0 0 80n 0 80.1n {vddd})
 +   v(xadc.xs1.xcmfb.xc3.1)={cmdc0} v(xadc.xs2.xcore.xcmfb.xc3.1)={cmdc0} v(xadc.xs3.xcore.xcmfb.xc3.1)={cmdc0}
 +   v(xadc.xs4.xcore.xcmfb.xc3.1)={cmdc0} v(xadc.xs5.xcore.xcmfb.xc3.1)={cmdc0} v(xadc.xs6.xcore.xcmfb.xc3.1)={cmdc0}
 
-.save v(code) v(dvalid) v(late) v(vdd)
+.save v(code) v(dvalid) v(late) v(vdd) v(clk) v(xadc.K7)
 +     v(xadc.O1P) v(xadc.O1N) v(xadc.S1) v(xadc.R1) v(xadc.xs1.TO)
 +     v(xadc.O2P) v(xadc.O2N) v(xadc.S2) v(xadc.R2) v(xadc.xs2.TO)
 +     v(xadc.O3P) v(xadc.O3N) v(xadc.S3) v(xadc.R3) v(xadc.xs3.TO)
@@ -57,7 +57,7 @@ while k < 4
 end
 set wr_singlescale
 set wr_vecnames
-wrdata stages.txt v(vdd)
+wrdata stages.txt v(vdd) v(clk) v(xadc.K7)
 + v(xadc.O1P) v(xadc.O1N) v(xadc.S1) v(xadc.R1) v(xadc.xs1.TO)
 + v(xadc.O2P) v(xadc.O2N) v(xadc.S2) v(xadc.R2) v(xadc.xs2.TO)
 + v(xadc.O3P) v(xadc.O3N) v(xadc.S3) v(xadc.R3) v(xadc.xs3.TO)

@@ -28,11 +28,19 @@ def stage(common_before, common_after, switch, differential=0.2, rises=(20e-9, 7
     return [0.6 + common + differential / 2, 0.6 + common - differential / 2, sd, req, pulse(timeouts)]
 
 
-def write(path, stages):
-    columns = [TIME, np.full_like(TIME, 1.2)]
+def clock(falls=(10e-9, 60e-9), high=25e-9):
+    """High for `high` before every fall, low otherwise."""
+    wave = np.zeros_like(TIME)
+    for fall in falls:
+        wave[(TIME >= fall - high) & (TIME < fall)] = 1.2
+    return wave
+
+
+def write(path, stages, clk=None, ack=None):
+    columns = [TIME, np.full_like(TIME, 1.2), clock() if clk is None else clk, pulse([48e-9, 98e-9]) if ack is None else ack]
     for signals in stages:
         columns += signals
-    names = ["time", "v(vdd)"] + [f"s{k}_{n}" for k in range(len(stages)) for n in stage_stats.SIGNALS]
+    names = ["time", "v(vdd)", "v(clk)", "v(ack)"] + [f"s{k}_{n}" for k in range(len(stages)) for n in stage_stats.SIGNALS]
     with open(path, "w") as stream:
         stream.write(" ".join(names) + "\n")
         for row in np.array(columns).T:
@@ -81,6 +89,40 @@ def test_merge_takes_worst_and_sums_counts():
     assert merged == {"cm_sd_mv_s1": 9.0, "requests_s1": 15}
 
 
+def chained(offsets):
+    """Six stages whose requests come at each CLK fall plus offsets[k]."""
+    stages = []
+    for offset in offsets:
+        rises = [10e-9 + offset - 3e-9, 60e-9 + offset - 3e-9]
+        stages.append(stage(0.0, 0.0, 50e-9, rises=rises))
+    return stages
+
+
+def test_stage_times_from_sampling_request_to_own_request(tmp_path):
+    # requests 9, 15, 21, 27, 33 and 39 ns after each CLK fall
+    offsets = [9e-9, 15e-9, 21e-9, 27e-9, 33e-9, 39e-9]
+    figures = stage_stats.stage_figures(stage_stats.read_waves(write(tmp_path / "w.txt", chained(offsets))), 0)
+    assert figures["stage_ns_s1"] == pytest.approx(9, abs=0.02)
+    for k in range(2, 7):
+        assert figures[f"stage_ns_s{k}"] == pytest.approx(6, abs=0.02)
+    # the flash acknowledges at 48 and 98 ns, 38 ns after each fall, not
+    # 13 ns after each rising CLK edge
+    assert figures["chain_ns"] == pytest.approx(38, abs=0.02)
+
+
+def test_worst_stage_time_in_either_order(tmp_path):
+    slow_first = chained([9e-9, 15e-9, 21e-9, 27e-9, 33e-9, 39e-9])
+    slow_first[2] = stage(0.0, 0.0, 50e-9, rises=[10e-9 + 24e-9 - 3e-9, 60e-9 + 21e-9 - 3e-9])
+    slow_last = chained([9e-9, 15e-9, 21e-9, 27e-9, 33e-9, 39e-9])
+    slow_last[2] = stage(0.0, 0.0, 50e-9, rises=[10e-9 + 21e-9 - 3e-9, 60e-9 + 24e-9 - 3e-9])
+    for name, stages in (("a", slow_first), ("b", slow_last)):
+        figures = stage_stats.stage_figures(stage_stats.read_waves(write(tmp_path / f"{name}.txt", stages)), 0)
+        assert figures["stage_ns_s3"] == pytest.approx(9, abs=0.02)
+        assert figures["stage_ns_s4"] == pytest.approx(6, abs=0.02)
+    merged = stage_stats.merge([{"stage_ns_s1": 7.0, "chain_ns": 40.0}, {"stage_ns_s1": 9.0, "chain_ns": 38.0}])
+    assert merged == {"stage_ns_s1": 9.0, "chain_ns": 40.0}
+
+
 def test_refuses_missing_file(tmp_path):
     with pytest.raises(stage_stats.StatsError):
         stage_stats.read_waves(tmp_path / "none.txt")
@@ -88,7 +130,7 @@ def test_refuses_missing_file(tmp_path):
 
 def test_refuses_short_header(tmp_path):
     path = tmp_path / "w.txt"
-    path.write_text("time v(vdd)\n0 1.2\n1e-9 1.2\n")
+    path.write_text("time v(vdd) v(clk) v(ack)\n0 1.2 0 0\n1e-9 1.2 0 0\n")
     with pytest.raises(stage_stats.StatsError, match="columns"):
         stage_stats.read_waves(path)
 
