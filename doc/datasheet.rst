@@ -27,7 +27,9 @@ end-of-chain flag.
 
 A timeout from the start of amplification, built from the same device types
 as the ring amplifier, forces slew-done when the detector stays silent and
-skips t_d2. DMODE low replaces the detector with a fixed delay.
+skips t_d2. DMODE low replaces the detector with a fixed delay. A stage
+that ends amplification on the fixed delay reports done, as on slew-done,
+and never sets its timeout flag.
 
 2. Ports
 ========
@@ -65,7 +67,8 @@ Register       Content
 =============  ====================================================
 h, l           Each stage's two comparator decisions, from the stage register
 timeout        Each stage's timeout flag
-slewdone       Each stage's slew-done flag
+slewdone       Each stage ended amplification without a timeout, on
+               slew-done or on the fixed delay
 idle           Each stage idle, ANDed for the flush acknowledge
 ft, eoc        Flash thermometer code and end-of-chain flag
 dout           sum over k of (h_k + l_k) 2^(7-k) plus the flash count,

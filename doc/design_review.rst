@@ -203,7 +203,7 @@ corner; ringamp_step refers to the run of the repaired circuit with
      - blocker
      - Stage 6 never sent its request.
      - The flash acknowledges once its three latches have resolved and R6
-       has arrived. Each register holds the detector's own flag SDF.
+       has arrived. Each register holds the slew-done latch's flag SDF.
      - A scratch deck of stages 5 and 6 with the flash at tt and ss_cold
        gave one R6 and one acknowledge a conversion, the acknowledge 0.23
        and 0.36 ns after R6. In CI's adc_fs4 run at tt every stage
@@ -351,3 +351,23 @@ they and stage 6's residue stand for. Figures are from the schematic at tt.
      - The failing segment ran past the stop with it; no complete adc_fs4
        run of this setting has finished yet, so sndr_fs4_64 and
        power_20msps are pending as not measured.
+
+5. Later findings
+=================
+
+The finding below came from a whole-converter run outside the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 28 26 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run and result
+   * - RL-1
+     - blocker
+     - DMODE low never gave a valid code: SDF was gated by DMODE.
+     - SDF follows the slew-done latch in both modes.
+     - adc_dmode at tt: 2 valid codes, no LATE.

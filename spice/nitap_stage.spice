@@ -30,7 +30,7 @@ xcmpl IP IN T55 T65 CMPCK DL DLB VALL VDD VSS nitap_sarm
 
 * Amplification waits for both comparators' VALID, because after a timeout
 * in the previous stage the request can come before they have resolved.
-* The register takes the detector's own flag SDF, not SD.
+* The register takes SDF and TO apart, not SD, which is their OR.
 xctl  REQI ACKI VALH VALL RST DH DHB DL DLB TO SDF REQ ACKO TT TTB TI TIB
 +     AMP AMPB SHI SHIB SMID SMIDB SLO SLOB IDLE QH QL QTO QSD VDD VSS
 +     nitap_stgctl

@@ -420,27 +420,18 @@ C {lab_pin.sym} 1220 270 0 0 {name=l350 lab=REQ}
 C {lab_pin.sym} 1220 330 0 0 {name=l351 lab=VSS}
 C {lab_pin.sym} 1220 300 0 0 {name=l352 lab=VSS}
 
-T {SDF output} 1400 100 0 0 0.3 0.3 {}
+T {SDF output, done without timeout} 1400 100 0 0 0.3 0.3 {}
+T {SDF follows SDN, so a stage ended by the fixed delay reads as done when DMODE is low.} 1400 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=M87 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 200 0 0 {name=l353 lab=SDN}
 C {lab_pin.sym} 1420 170 0 0 {name=l354 lab=VDD}
 C {lab_pin.sym} 1420 230 0 0 {name=l355 lab=SDFB}
 C {lab_pin.sym} 1420 200 0 0 {name=l356 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=M88 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 200 0 0 {name=l357 lab=DMODE}
-C {lab_pin.sym} 1520 170 0 0 {name=l358 lab=VDD}
-C {lab_pin.sym} 1520 230 0 0 {name=l359 lab=SDFB}
-C {lab_pin.sym} 1520 200 0 0 {name=l360 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=M89 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 300 0 0 {name=l361 lab=SDN}
 C {lab_pin.sym} 1420 270 0 0 {name=l362 lab=SDFB}
-C {lab_pin.sym} 1420 330 0 0 {name=l363 lab=N4}
+C {lab_pin.sym} 1420 330 0 0 {name=l363 lab=VSS}
 C {lab_pin.sym} 1420 300 0 0 {name=l364 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M90 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 300 0 0 {name=l365 lab=DMODE}
-C {lab_pin.sym} 1520 270 0 0 {name=l366 lab=N4}
-C {lab_pin.sym} 1520 330 0 0 {name=l367 lab=VSS}
-C {lab_pin.sym} 1520 300 0 0 {name=l368 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=M91 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 200 0 0 {name=l369 lab=SDFB}
 C {lab_pin.sym} 1620 170 0 0 {name=l370 lab=VDD}

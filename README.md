@@ -80,6 +80,8 @@ signoff/nitap.toml`) on the circuit as committed. A row marked pending is on sig
 | mdac_ratio (mdac_ratio, 30 seeds, mean +/- 3 sigma) | +/-0.6 % | -0.398 to 0.363 % | -0.395 to 0.365 % | -0.398 to 0.363 % | met | `signoff sim` on the first build, cell unchanged | schematic |
 | early_quantization, own row (ringamp_step) | at most 30 mV | 5.72 mV | 74.1 mV | 8.07 mV | pending | CI `signoff run`, three corners | schematic |
 | aperture_stage1, own row (ringamp_step) | at most 20 mV | 6.52 mV | 10.6 mV | 4.51 mV | met | CI `signoff run`, three corners | schematic |
+| dmode_valid_codes, own row (adc_dmode, DMODE low) | at least 1 | 2 |  |  | met (0 before the detector's flag was mended) | `signoff sim` at tt | schematic |
+| dmode_late_events, own row (adc_dmode, DMODE low) | at most 0 | 0 |  |  | met (1 before the mend) | same run | schematic |
 | ctrl_bench_failures (ctrl_tb, Icarus) | 0 | 0 |  |  | met | `signoff sim`, Icarus | RTL |
 | ctrl_reset_unknowns (ctrl_reset, Icarus) | 0 | 0 |  |  | met | `signoff sim`, Icarus | RTL |
 | model rows, model agreement, control flow |  | not built |  |  | pending | none | none |
