@@ -348,9 +348,10 @@ they and stage 6's residue stand for. Figures are from the schematic at tt.
        stage 6's request; with Sparse the whole record ran clean but
        overran the bench's 115 minutes in CI.
      - KLU with a 0.25 ns largest step in every whole-converter deck.
-     - The failing segment ran past the stop with it; no complete adc_fs4
-       run of this setting has finished yet, so sndr_fs4_64 and
-       power_20msps are pending as not measured.
+     - The failing segment ran past the stop with it. CI's adc_fs4 run of
+       this setting, as eight 8-sample segments, finished every segment:
+       43.95 dB (pending) and 0.363 mW. adc_burst still stops in its
+       railed wake at tt and ff_hot.
 
 5. Later findings
 =================

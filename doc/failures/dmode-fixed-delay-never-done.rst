@@ -7,8 +7,9 @@ Symptom
 The whole converter (schematic, tt) with DMODE held low from power-up
 converted on the fixed delay, every stage requesting once a conversion with
 no timeout and the chain ending 28.8 ns after the CLK fall. But every stage
-register held SD and TO low, so nitap_ctrl raised LATE at its first capture
-edge after the warm-up, flushed and started again, and DVALID never rose.
+register held its flags SDF and TO low, so nitap_ctrl raised LATE at its
+first capture edge after the warm-up, flushed and started again, and
+DVALID never rose.
 ``signoff sim signoff/nitap.toml adc_dmode --corner tt`` on that circuit
 read valid_codes 0 and late_events 1, with four requests in every stage
 before the flush.

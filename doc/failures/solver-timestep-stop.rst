@@ -51,6 +51,17 @@ Fix
 
 The whole-converter decks keep KLU and run their tran with a 0.25 ns step,
 which also sets the largest step to 0.25 ns (it was 0.5 ns). In the failing
-segment steps above 0.25 ns made up 1.5 % of the time points. No run shows
-that this setting cannot stop the same way, no complete adc_fs4 run with it
-has finished yet, and every whole-converter run is read for it.
+segment steps above 0.25 ns made up 1.5 % of the time points. CI's adc_fs4
+run of this setting as eight 8-sample segments finished every segment with
+no solver stop. No run shows that this setting cannot stop the same way,
+and every whole-converter run is read for it.
+
+Still open
+----------
+
+adc_burst, which starts every stage from railed outputs and railed CM_DC,
+stops with the same message in its wake: at 431.8 ns at tt and 370.5 ns at
+ff_hot in the clean-clone CI run of the mended detector flag, and at
+427.5 ns at tt on the commit before that mend. At ss_cold it ran to its
+10-minute limit. The cause is not found, and the adc_burst rows stay
+pending.

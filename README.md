@@ -66,11 +66,11 @@ signoff/nitap.toml`) on the circuit as committed. A row marked pending is on sig
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sndr_fs4_64 (adc_fs4) | at least 44 dB | 44.65 dB (SFDR 50.4 dB, ENOB 7.13; 44.06 dB before the longer arming delay, 26.1 dB on the first build) |  |  | pending: not measured in CI, the bench overran its 115 minutes | CI `signoff run` of the circuit with the longer arming delay and Sparse; all four segments finished after the time-out, figure from their records (see below) | schematic |
-| power_20msps (adc_fs4) | at most 1.5 mW | 0.360 mW |  |  | pending: not measured in CI, as above | same run and records | schematic |
-| sndr_burst_32 (adc_burst) | at least 41 dB | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 10 min | schematic |
-| timeouts_burst_32 (adc_burst) | at most 0 | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 10 min | schematic |
-| wake_us (adc_burst) | at most 1.5 us | not finished | not finished | not finished | pending, cut off in CI | CI `signoff run`, cut off at 10 min | schematic |
+| sndr_fs4_64 (adc_fs4) | at least 44 dB | 43.95 dB (44.65 dB from the segment records of the earlier Sparse run, see below; 26.1 dB on the first build) |  |  | pending, missed | CI `signoff run` of the mended detector flag, eight 8-sample segments on KLU with a 0.25 ns step | schematic |
+| power_20msps (adc_fs4) | at most 1.5 mW | 0.363 mW |  |  | met | same CI run | schematic |
+| sndr_burst_32 (adc_burst) | at least 41 dB | stopped in the solver at 431.8 ns | cut off | stopped in the solver at 370.5 ns | pending | CI `signoff run` of the mended detector flag, 10-minute limit | schematic |
+| timeouts_burst_32 (adc_burst) | at most 0 | stopped in the solver at 431.8 ns | cut off | stopped in the solver at 370.5 ns | pending | CI `signoff run` of the mended detector flag, 10-minute limit | schematic |
+| wake_us (adc_burst) | at most 1.5 us | stopped in the solver at 431.8 ns | cut off | stopped in the solver at 370.5 ns | pending | CI `signoff run` of the mended detector flag, 10-minute limit | schematic |
 | i_powerdown (adc_pd) | at most 2 uA | 0.094 uA | 0.026 uA | 2.64 uA | pending | CI `signoff run`, three corners | schematic |
 | ringamp_settle (ringamp_step) | at most 2 mV | 1.83 mV | 7.03 mV | 3.33 mV | pending | CI `signoff run`, three corners | schematic |
 | ringamp_ring (ringamp_step) | at most 1 mV | 0.0001 mV | 0.213 mV | 0.0001 mV | met | CI `signoff run`, three corners | schematic |
@@ -80,8 +80,8 @@ signoff/nitap.toml`) on the circuit as committed. A row marked pending is on sig
 | mdac_ratio (mdac_ratio, 30 seeds, mean +/- 3 sigma) | +/-0.6 % | -0.398 to 0.363 % | -0.395 to 0.365 % | -0.398 to 0.363 % | met | `signoff sim` on the first build, cell unchanged | schematic |
 | early_quantization, own row (ringamp_step) | at most 30 mV | 5.72 mV | 74.1 mV | 8.07 mV | pending | CI `signoff run`, three corners | schematic |
 | aperture_stage1, own row (ringamp_step) | at most 20 mV | 6.52 mV | 10.6 mV | 4.51 mV | met | CI `signoff run`, three corners | schematic |
-| dmode_valid_codes, own row (adc_dmode, DMODE low) | at least 1 | 2 |  |  | met (0 before the detector's flag was mended) | `signoff sim` at tt | schematic |
-| dmode_late_events, own row (adc_dmode, DMODE low) | at most 0 | 0 |  |  | met (1 before the mend) | same run | schematic |
+| dmode_valid_codes, own row (adc_dmode, DMODE low) | at least 1 | 2 |  |  | met (0 before the detector's flag was mended) | CI `signoff run` of the mended detector flag (the same in `signoff sim` at tt) | schematic |
+| dmode_late_events, own row (adc_dmode, DMODE low) | at most 0 | 0 |  |  | met (1 before the mend) | same CI run | schematic |
 | ctrl_bench_failures (ctrl_tb, Icarus) | 0 | 0 |  |  | met | `signoff sim`, Icarus | RTL |
 | ctrl_reset_unknowns (ctrl_reset, Icarus) | 0 | 0 |  |  | met | `signoff sim`, Icarus | RTL |
 | model rows, model agreement, control flow |  | not built |  |  | pending | none | none |
@@ -99,7 +99,11 @@ within the 20 mV window (27.3 mV in stage 1 and 38.3 mV in stage 6 at
 slew-done before the longer arming delay, failure note "Slew-done fired
 inside the start-up common-mode swing"). The fixture is now back on KLU
 with a 0.25 ns step (failure note "Whole-converter run stopped by the
-solver"), and no complete adc_fs4 run of that setting has finished yet. The
+solver"). The clean-clone CI run of the mended detector flag, on that
+setting as eight 8-sample segments, gave 43.95 dB (SFDR 50.7 dB, ENOB
+7.01) and 0.363 mW, with 88 requests in every stage, no timeout, no LATE,
+a chain of at most 33.4 ns, and every stage's common mode within 17.5 mV
+of VCM at slew-done and 16.2 mV at the request. The
 flash repair behind the earlier 44.06 dB is described in the failure note
 "Flash thresholds moved by its own kickback".
 
@@ -156,14 +160,16 @@ common mode was 51.6 mV off at slew-done and 31.5 mV at the request
 (stage 6 and stage 5), which belongs to the corners. The first build's pilot at ff_hot, with the clock born digital
 and gear at reltol 1e-3, took 991 s for 510 ns and ran clean.
 
-adc_fs4 is run by scripts/adc_segments.py as four 16-sample segments on
+adc_fs4 is run by scripts/adc_segments.py as eight 8-sample segments on
 half the cores. Each segment starts with every CM_DC at its start value,
-takes one warm-up conversion, and shifts the input sine by 16 samples, so
-the four records join into one coherent 64-sample record. The script also
+takes one warm-up conversion, and shifts the input sine by 8 samples, so
+the eight records join into one coherent 64-sample record. The script also
 prints every stage's worst common-mode error at its slew-done and request
 and the count of its requests and timeouts (scripts/stage_stats.py).
-adc_burst still runs its wake and its record in one piece and is cut off in
-CI, so its rows stay pending.
+adc_burst still runs its wake and its record in one piece. In CI it stops
+with "Timestep too small" in the railed wake at tt and ff_hot and is cut
+off at ss_cold, so its rows stay pending. adc_dmode runs the converter at
+tt with DMODE held low to 590 ns, about 900 s of CPU.
 
 ## 4. Use
 
