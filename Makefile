@@ -8,7 +8,7 @@ NETLIST := build/netlist
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 PYTHON  ?= python3
 
-.PHONY: all deps netlists rtl test adc pilot sweep noise flash clean
+.PHONY: all deps netlists rtl test adc residues pilot sweep noise flash clean
 all: netlists rtl
 
 # ==============================================================================
@@ -61,6 +61,13 @@ adc: all deps
 	signoff sim signoff/nitap.toml adc_fs4 --corner tt
 	cp build/signoff/nitap.sim.adc_fs4/spec/adc_fs4/tt/spectrum.png build/adc_fs4_spectrum.png
 	@echo "spectrum plot: build/adc_fs4_spectrum.png"
+
+# Stage residues at each request and flash decisions of an adc_fs4 record
+# already run (make adc, or CI's folder with RECORD=build/signoff/nitap/spec/adc_fs4/tt).
+# A code is read 125 ns (2.5 periods) after the CLK fall that sampled it.
+RECORD ?= build/signoff/nitap.sim.adc_fs4/spec/adc_fs4/tt
+residues:
+	$(PYTHON) scripts/residues.py $(RECORD) --segments 8 --samples 64 --cycles 15 --latency-ns 125
 
 # ==============================================================================
 # Logic benches

@@ -8,7 +8,9 @@ NITAP datasheet
 NITAP is an 8-bit, 20 MS/s pipelined ADC macro in IHP SG13G2 on sg13_lv
 devices at 1.2 V (1.08 to 1.32 V). It converts a 0.8 V peak-to-peak
 differential input around 0.6 V, powers down between bursts and wakes to a
-valid code within 1.5 us.
+valid code within 1.5 us. The slow corner (ss, 1.08 V, -20 C) and the wake
+are not met yet; the results table in section 2 of the README lists what
+is open.
 
 Six 1.5-bit flip-around stages are followed by a 2-bit flash. Stage 1 samples
 on 120 fF a side for each of Cs and Cf through bootstrapped switches, and
@@ -44,7 +46,8 @@ VDDD, VSSD     supply     Control logic supply, 1.2 V
 VINP, VINN     input      Analog input, 0.8 V p-p differential, 0.6 V common mode
 VREFP, VREFN   input      0.8 V and 0.4 V references
 VCM            input      0.6 V, DAC midpoint and output reset level
-VDZP, VDZN     input      Dead-zone bias, VDDA/2 - dz and VDDA/2 + dz
+VDZP, VDZN     input      Dead-zone bias, VDDA/2 - dz and VDDA/2 + dz, each
+                          through 1 kohm with 1 pF to VSSA
 CLK            input      Master clock, 20 MHz, falling edge samples
 EN             input      Enable, low powers every analog block down
 DMODE          input      1 uses the slew-done detector, 0 the fixed delay
@@ -54,8 +57,10 @@ TOFLAG[5:0]    output     Registered timeout flag of each stage
 LATE           output     A chain was not done at the capture edge
 =============  =========  ====================================================
 
-The dead-zone half width dz is max(10 mV, 10 mV + 0.4 (1.2 V - VDDA)), so it
-is 10 mV at 1.2 V and 58 mV at 1.08 V.
+The dead-zone half width is dz = 0.2 + 1.375 x + 2.43 x^2 in volts, with
+x = VDDA - 1.2 V, that is 0.07, 0.2 and 0.40 V at 1.08, 1.2 and 1.32 V. Each pin is driven through 1 kohm with 1 pF to VSSA. This bias sets
+the weak-inversion current of the ring amplifiers' output devices at
+balance, which the slew-done detector needs to see the dead zone.
 
 3. Control
 ==========

@@ -356,7 +356,8 @@ they and stage 6's residue stand for. Figures are from the schematic at tt.
 5. Later findings
 =================
 
-The finding below came from a whole-converter run outside the review.
+The findings below came after the review: RL-1 from a whole-converter
+run, RL-2 from reading the datasheet against the benches.
 
 .. list-table::
    :header-rows: 1
@@ -372,3 +373,9 @@ The finding below came from a whole-converter run outside the review.
      - DMODE low never gave a valid code: SDF was gated by DMODE.
      - SDF follows the slew-done latch in both modes.
      - adc_dmode at tt: 2 valid codes, no LATE.
+   * - RL-2
+     - serious
+     - The datasheet gave a 10 mV dead-zone half width at 1.2 V; the
+       circuit is built and benched for 0.2 V.
+     - The datasheet gives the benches' bias and its 1 kohm, 1 pF source.
+     - None: a document fix; the benches apply the bias from one include.

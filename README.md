@@ -66,11 +66,11 @@ signoff/nitap.toml`) on the circuit as committed. A row marked pending is on sig
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sndr_fs4_64 (adc_fs4) | at least 44 dB | 43.95 dB (44.65 dB from the segment records of the earlier Sparse run, see below; 26.1 dB on the first build) |  |  | pending, missed | CI `signoff run` of the mended detector flag, eight 8-sample segments on KLU with a 0.25 ns step | schematic |
+| sndr_fs4_64 (adc_fs4) | at least 44 dB | 43.95 dB, missed (26.1 dB on the first build) |  |  | pending, missed | CI `signoff run` of the mended detector flag: 15 cycles in 64 samples, eight 8-sample segments on KLU with a 0.25 ns step; cause read from its stage waveforms with `make residues` (see below) | schematic |
 | power_20msps (adc_fs4) | at most 1.5 mW | 0.363 mW |  |  | met | same CI run | schematic |
-| sndr_burst_32 (adc_burst) | at least 41 dB | stopped in the solver at 431.8 ns | cut off | stopped in the solver at 370.5 ns | pending | CI `signoff run` of the mended detector flag, 10-minute limit | schematic |
+| sndr_burst_32 (adc_burst) | at least 41 dB | stopped in the solver at 431.8 ns | missed: the stage 2 to 6 cell ends 130 mV from its ideal residue at its request in ringamp_step; the bench was cut off | stopped in the solver at 370.5 ns | pending, missed at ss_cold | CI `signoff run` of the mended detector flag, 10-minute limit; ringamp_step in the same run | schematic |
 | timeouts_burst_32 (adc_burst) | at most 0 | stopped in the solver at 431.8 ns | cut off | stopped in the solver at 370.5 ns | pending | CI `signoff run` of the mended detector flag, 10-minute limit | schematic |
-| wake_us (adc_burst) | at most 1.5 us | stopped in the solver at 431.8 ns | cut off | stopped in the solver at 370.5 ns | pending | CI `signoff run` of the mended detector flag, 10-minute limit | schematic |
+| wake_us (adc_burst) | at most 1.5 us | missed: the CMFB never converges (cmfb_start); the bench stopped in the solver at 431.8 ns | missed: the CMFB never converges, and a chain of about 53 ns raises LATE; the bench was cut off | missed: the CMFB never converges; the bench stopped in the solver at 370.5 ns | pending, missed | CI `signoff run` of the mended detector flag, 10-minute limit; cmfb_start and ringamp_step in the same run | schematic |
 | i_powerdown (adc_pd) | at most 2 uA | 0.094 uA | 0.026 uA | 2.64 uA | pending | CI `signoff run`, three corners | schematic |
 | ringamp_settle (ringamp_step) | at most 2 mV | 1.83 mV | 7.03 mV | 3.33 mV | pending | CI `signoff run`, three corners | schematic |
 | ringamp_ring (ringamp_step) | at most 1 mV | 0.0001 mV | 0.213 mV | 0.0001 mV | met | CI `signoff run`, three corners | schematic |
@@ -86,26 +86,37 @@ signoff/nitap.toml`) on the circuit as committed. A row marked pending is on sig
 | ctrl_reset_unknowns (ctrl_reset, Icarus) | 0 | 0 |  |  | met | `signoff sim`, Icarus | RTL |
 | model rows, model agreement, control flow |  | not built |  |  | pending | none | none |
 
-CI's adc_fs4 run of the circuit with the longer arming delay (clean clone,
-the whole-converter fixture on Sparse) ran all four segments to their end
-with no solver stop, but after the bench's 115 minutes, so signoff recorded
-no figure. The figures above and here were computed from the four segment
-records of that run with the project's own scripts (the join of
-scripts/adc_segments.py, scripts/stage_stats.py and scripts/fft.py), not by
-signoff. Every stage requested 76 times in 76 conversions, with no timeout
-and no LATE event. The worst output common-mode error was 19.7 mV at
-slew-done (stage 6; stage 1 9.7 mV) and 17.4 mV at the request (stage 5),
-within the 20 mV window (27.3 mV in stage 1 and 38.3 mV in stage 6 at
-slew-done before the longer arming delay, failure note "Slew-done fired
-inside the start-up common-mode swing"). The fixture is now back on KLU
-with a 0.25 ns step (failure note "Whole-converter run stopped by the
-solver"). The clean-clone CI run of the mended detector flag, on that
-setting as eight 8-sample segments, gave 43.95 dB (SFDR 50.7 dB, ENOB
-7.01) and 0.363 mW, with 88 requests in every stage, no timeout, no LATE,
-a chain of at most 33.4 ns, and every stage's common mode within 17.5 mV
-of VCM at slew-done and 16.2 mV at the request. The
-flash repair behind the earlier 44.06 dB is described in the failure note
-"Flash thresholds moved by its own kickback".
+The clean-clone CI run of the mended detector flag gave 43.95 dB (SFDR
+50.7 dB, ENOB 7.01) and 0.363 mW for a 64-sample record of 15 cycles
+(4.6875 MHz) at -1 dBFS, run as eight 8-sample segments on KLU with a
+0.25 ns largest step. Every stage requested 88 times, with no timeout, no
+LATE, a chain of at most 33.4 ns, and every stage's common mode within
+17.5 mV of VCM at slew-done and 16.2 mV at the request. sndr_fs4_64 is
+missed at tt. `make residues` read the same run's stage waveforms (every
+stage's output at its request, the decisions that fit each next residue,
+and the flash's decision as the rest of the code):
+
+| Figure | Stage 2 | Stage 3 | Stage 4 | Stage 5 | Stage 6 |
+| --- | --- | --- | --- | --- | --- |
+| Residue error at the request, worst | 5.70 mV | 7.31 mV | 6.73 mV | 6.81 mV | 6.70 mV |
+| Residue error at the request, rms | 2.48 mV | 3.14 mV | 2.33 mV | 2.25 mV | 2.93 mV |
+| SNDR with ideal stages after this one | 46.47 dB | 45.43 dB | 44.66 dB | 44.21 dB | 44.21 dB |
+
+With ideal stages after stage 1 the record gives 47.51 dB, so the stage 2
+to 6 residue error at the request takes most of the loss. The flash read 1
+of its 64 decisions wrong, a stage-6 residue of 0.227 V read below its
++0.2 V threshold, and costs 0.25 dB (44.21 dB with an ideal flash).
+
+The 44.65 dB (SFDR 50.4 dB) given in the design review came from CI's
+adc_fs4 run of the circuit with the longer arming delay, at the same
+frequency, as four 16-sample segments on the Sparse solver with a 0.5 ns
+largest step. Its segments ran to their end after the bench's 115
+minutes, so signoff recorded no figure; the figure was computed from the
+segment records with scripts/adc_segments.py, scripts/stage_stats.py and
+scripts/fft.py. The fixture is now on KLU with a 0.25 ns step (failure
+note "Whole-converter run stopped by the solver"). The flash repair behind
+the earlier 44.06 dB is described in the failure note "Flash thresholds
+moved by its own kickback".
 
 ringamp_step also prints the figures of the stage 2 to 6 cell (stage 2
 acknowledging stage 1 and loaded by stage 3), which no locked row holds.
@@ -188,7 +199,10 @@ Design studies that judge no row run through benches/studies.toml, one
 corner at a time: `make pilot`, `make sweep` (stage-1 residue over the
 input range), `make noise` (stage-1 noise estimate) and `make flash`
 (flash decisions against stage 6's settled residue), with
-`CORNER=ss_cold` or `CORNER=ff_hot` where needed.
+`CORNER=ss_cold` or `CORNER=ff_hot` where needed. `make residues` reads an
+adc_fs4 record already run (RECORD= names its folder) and prints every
+stage's residue error at its request, the flash decisions that differ
+from an ideal flash, and the SNDR with ideal stages after each stage.
 
 The tests:
 
@@ -207,7 +221,7 @@ built yet.
 | spice | Upper levels |
 | rtl | nitap_ctrl |
 | benches | ngspice decks, one for each row |
-| scripts | FFT, segmented record and control-timing measurements |
+| scripts | FFT, segmented record, stage residues and control-timing measurements |
 | signoff | Locked limits, configuration and the pending list |
 | tests | Tests of the scripts, tests/cases |
 | doc | Design review table and design failure notes |
