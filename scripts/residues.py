@@ -88,6 +88,8 @@ def decisions(residues, code, vref):
                                f"{residues[k - 1]:.4f} V with any decision")
         stages.append(decision)
         errors.append(residues[k] - (2 * residues[k - 1] - decision * vref))
+    if code >= 255:
+        raise ResidueError("code 255 may be clamped, so the flash's decision cannot be taken from it")
     rest = code - sum((decision + 1) << (STAGES - k) for k, decision in enumerate(stages, start=1))
     flash = rest % 64
     if flash > 3:

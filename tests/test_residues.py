@@ -94,6 +94,11 @@ def test_refuses_code_that_does_not_fit_the_stages(tmp_path):
         residues.read_record(tmp_path, 1, 2, 125.0, 50.0, VREF)
 
 
+def test_refuses_a_clamped_code():
+    with pytest.raises(residues.ResidueError, match="clamped"):
+        residues.decisions(chain(0.3, [1, 1, 1, 1, 1]), 255, VREF)
+
+
 def test_refuses_a_stage_with_no_request(tmp_path):
     outputs = chain(0.1, [0, 0, 0, 0, 0])
     write_segment(tmp_path / "segment0", [outputs, outputs], [code_of(0, [0] * 5, 2)] * 2)
