@@ -58,9 +58,10 @@ LATE           output     A chain was not done at the capture edge
 =============  =========  ====================================================
 
 The dead-zone half width is dz = 0.2 + 1.375 x + 2.43 x^2 in volts, with
-x = VDDA - 1.2 V, that is 0.07, 0.2 and 0.40 V at 1.08, 1.2 and 1.32 V. Each pin is driven through 1 kohm with 1 pF to VSSA. This bias sets
-the weak-inversion current of the ring amplifiers' output devices at
-balance, which the slew-done detector needs to see the dead zone.
+x = VDDA - 1.2 V, that is 0.07, 0.2 and 0.40 V at 1.08, 1.2 and 1.32 V.
+Each pin is driven through 1 kohm with 1 pF to VSSA. This bias sets the
+weak-inversion current of the ring amplifiers' output devices at balance,
+which the slew-done detector needs to see the dead zone.
 
 3. Control
 ==========

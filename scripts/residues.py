@@ -156,7 +156,7 @@ def main(argv=None):
     parser.add_argument("folder", help="the record's run folder, with segment0, segment1, ...")
     parser.add_argument("--segments", type=int, required=True)
     parser.add_argument("--samples", type=int, required=True)
-    parser.add_argument("--cycles", type=int, help="sine cycles in the record, for the two SNDR figures")
+    parser.add_argument("--cycles", type=int, help="sine cycles in the record, for the SNDR figures")
     parser.add_argument("--latency-ns", type=float, required=True, help="from the sampling edge to the code's read")
     parser.add_argument("--period-ns", type=float, default=50.0)
     parser.add_argument("--vref", type=float, default=0.4, help="VREFP - VREFN")

@@ -63,13 +63,13 @@ def code_of(first_decision, stages, flash):
 
 
 def test_residue_error_and_wrong_flash_decision(tmp_path):
-    stages = [0, 1, -1, 0, 0]
-    # stage 4 comes out 3 mV high; stage 6 ends at 0.21 V and the flash
-    # reads it below +0.2 V
-    wrong = chain(0.1, stages, errors=(0.0, 0.0, 0.003, 0.0, 0.0))
+    stages = [0, 1, 0, 0, 0]
+    # 0.1062, 0.2124, 0.0248, 0.0525, 0.1050 and 0.2101 V: stage 4 comes
+    # out 3 mV high, and the flash reads stage 6's 0.21 V below +0.2 V
+    wrong = chain(0.10619, stages, errors=(0.0, 0.0, 0.003, 0.0, 0.0))
     # -0.03, -0.06, -0.12, 0.16, -0.08 and -0.16 V, read right
     right = chain(-0.03, [0, 0, -1, 1, 0])
-    assert wrong[-1] > 0.2
+    assert wrong[-1] == pytest.approx(0.2101, abs=1e-4)
     write_segment(tmp_path / "segment0", [wrong, right],
                   [code_of(1, stages, 2), code_of(0, [0, 0, -1, 1, 0], 1)])
     rows = residues.read_record(tmp_path, 1, 2, 125.0, 50.0, VREF)
